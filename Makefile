@@ -1,0 +1,74 @@
+# ============================================================================
+# Makefile  Build, test and sign-off of the AROSH channel
+# ============================================================================
+
+PDK_ROOT  ?= /opt/pdk
+KIT_HD    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+BUILD     := build
+VENV      := $(BUILD)/venv
+PYTHON    := $(CURDIR)/$(VENV)/bin/python
+
+# signoff's post scripts call python3, which must be the project's
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+RTL       := rtl/arosh_seq.sv
+COSIM     := rtl/arosh_seq_cosim.sv
+
+.PHONY: setup all rtl synth channel test pytest signoff clean
+
+all: setup rtl synth
+
+# ----------------------------------------------------------------------------
+# Python environment
+# ----------------------------------------------------------------------------
+
+# The system Python is used where it exists, because a user's interpreter
+# manager may not resolve without a home folder.
+setup: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	if [ -x /usr/bin/python3 ]; then base=/usr/bin/python3; else base=python3; fi; \
+	$$base -m venv $(VENV) || { apt-get update && apt-get install -y python3-venv && $$base -m venv $(VENV); }
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# ----------------------------------------------------------------------------
+# Sequencer
+# ----------------------------------------------------------------------------
+
+rtl: $(BUILD)/rtl/arosh_seq.vvp
+
+$(BUILD)/rtl/arosh_seq.vvp: $(RTL) $(COSIM)
+	mkdir -p $(@D)
+	iverilog -g2012 -o $@ -s arosh_seq_cosim $(RTL) $(COSIM)
+
+synth: $(BUILD)/synth/arosh_seq.spice
+
+$(BUILD)/synth/sky130_fd_sc_hd__tt_025C_1v80.lib: $(KIT_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+	mkdir -p $(@D)
+	cp $< $@
+
+$(BUILD)/synth/arosh_seq.json: $(RTL) flow/synth.ys $(BUILD)/synth/sky130_fd_sc_hd__tt_025C_1v80.lib
+	TMPDIR=/tmp yosys -q -l $(BUILD)/synth/yosys.log -s flow/synth.ys
+
+$(BUILD)/synth/arosh_seq.spice: $(BUILD)/synth/arosh_seq.json arosh/netlist.py | $(VENV)/.installed
+	$(PYTHON) -m arosh.netlist $< $(KIT_HD)/spice/sky130_fd_sc_hd.spice $@ --top arosh_seq \
+	  --ports "clk rst_n pd disc cfg_fast cfg_settle cfg_lockout cfg_shd fast shift gate"
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+
+channel: all
+	signoff sim signoff/arosh.toml channel --corner tt
+
+test: pytest signoff
+
+pytest: $(VENV)/.installed
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/arosh.toml
+
+clean:
+	rm -rf $(BUILD)

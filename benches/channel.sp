@@ -1,0 +1,45 @@
+channel: hits from 1, 5, 20 and 100 fC at the 12 mV threshold
+* ============================================================================
+* channel.sp  Whole channel at the 12 mV threshold
+* ============================================================================
+
+.include cells/arosh_shaper.spice
+.include cells/arosh_channel.spice
+.include benches/detector.spice
+
+.model arosh_seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/arosh_seq.vvp"]
+.options noinit
+
+Vdd  vdd 0 {vdd}
+Vpd  pd 0 0
+Vshd shd 0 {vdd}
+
+* Armed at 0.5 us, threshold placed at 2.7 us, charges from 3.2 us
+xthreshold xtb.xch.sho disc thr arosh_threshold vdd={vdd} place_ns=2700
+xq1   anode arosh_charge charge_fc=1   arrival_ns=3200
+xq5   anode arosh_charge charge_fc=5   arrival_ns=4200
+xq20  anode arosh_charge charge_fc=20  arrival_ns=5200
+xq100 anode arosh_charge charge_fc=100 arrival_ns=6200
+
+xtb vdd pd thr anode shd hit disc arosh_testbed vdd={vdd} fast_cycles=20 settle_cycles=20
+
+.control
+save v(xtb.xch.sho) v(thr) v(disc) v(hit)
+tran 1n 7.2u
+
+* Rising HIT edges after the threshold is placed
+linearize v(hit)
+let high = v(hit) gt 0.9
+let hits = 0
+let k = 1
+while k < length(high)
+  if high[k] > high[k-1]
+    if time[k] > 3.1e-6
+      let hits = hits + 1
+    end
+  end
+  let k = k + 1
+end
+echo "hits = $&hits"
+.endc
+.end

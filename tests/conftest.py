@@ -1,0 +1,10 @@
+# ============================================================================
+# conftest.py  Shared helpers of the measurement tests
+# ============================================================================
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+CASES = Path(__file__).resolve().parent / "cases"
