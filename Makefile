@@ -29,7 +29,7 @@ setup: $(VENV)/.installed
 $(VENV)/.installed: requirements.txt
 	if [ -x /usr/bin/python3 ]; then base=/usr/bin/python3; else base=python3; fi; \
 	$$base -m venv $(VENV) || { apt-get update && apt-get install -y python3-venv && $$base -m venv $(VENV); }
-	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	$(VENV)/bin/pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
 	touch $@
 
 # ----------------------------------------------------------------------------

@@ -64,7 +64,9 @@ Vl2 l2 VSS {vdd*bit(lockout_cycles, 2)}
 Vl1 l1 VSS {vdd*bit(lockout_cycles, 1)}
 Vl0 l0 VSS {vdd*bit(lockout_cycles, 0)}
 
-.model arosh_to_logic adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=10p fall_delay=10p)
+* Both thresholds at half the supply: a band between them reads as X, and
+* Verilog counts 0 to X and X to 1 as two rising clock edges.
+.model arosh_to_logic adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p)
 .model arosh_to_level dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)
 
 abridge_in [CLK RST_N PD DISC f8 f7 f6 f5 f4 f3 f2 f1 f0 s8 s7 s6 s5 s4 s3 s2 s1 s0
@@ -117,7 +119,7 @@ Cwire_hit HIT 0 50f
 +         place_ns=2700 above_mv=12
 
 .model arosh_bench_switch sw(vt=0.5 vh=0.1 ron=10 roff=1e12)
-.model arosh_bench_logic adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=10p fall_delay=10p)
+.model arosh_bench_logic adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p)
 .model arosh_bench_level dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=100p t_fall=100p)
 .model arosh_bench_latch d_dff(clk_delay=10p set_delay=10p reset_delay=10p)
 

@@ -8,14 +8,16 @@ power: armed and idle at 100 MHz, then power-down with the clock stopped
 .include benches/detector.spice
 .include build/synth/arosh_seq.spice
 
+.options noinit
+
 Vdd    vdd 0 {vdd}
 Vreset rst_n 0 pwl(0 0 20n 0 20.2n {vdd})
 
-* PD rises at 1.7 us, the clock stops 50 ns later while low
-Vpd    pd_source 0 pwl(0 0 1.7u 0 1.701u {vdd})
+* PD rises at 1.3 us, the clock stops 50 ns later while low
+Vpd    pd_source 0 pwl(0 0 1.3u 0 1.301u {vdd})
 Rpd    pd_source pd 1k
 Vclock clock_pulse 0 pulse(0 {vdd} 2n 0.2n 0.2n 4.8n 10n)
-Bclock clock_source 0 v = v(clock_pulse) * (time < 1.75e-6 ? 1 : 0)
+Bclock clock_source 0 v = v(clock_pulse) * (time < 1.35e-6 ? 1 : 0)
 Rclock clock_source clock_in 50
 xclkbuf clock_in 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_4
 
@@ -26,10 +28,11 @@ xdetector anode in arosh_detector
 xch vdd 0 pd in thr 0 0 0 0 0 fast shift gate disc hit arosh_channel
 Cwire_hit hit 0 50f
 
-* cfg_fast 20, cfg_settle 20, cfg_lockout 10, cfg_shd 1, least significant first
+* cfg_fast 4, cfg_settle 4, cfg_lockout 10, cfg_shd 1, least significant first.
+* The deck starts at its operating point, so short FAST and SETTLE suffice.
 xseq vdd 0 clk rst_n pd disc
-+    0 0 vdd 0 vdd 0 0 0 0
-+    0 0 vdd 0 vdd 0 0 0 0
++    0 0 vdd 0 0 0 0 0 0
++    0 0 vdd 0 0 0 0 0 0
 +    0 vdd 0 vdd 0 0
 +    vdd
 +    fast_level shift_level gate_level arosh_seq
@@ -39,10 +42,10 @@ xbuf_gate  gate_level  0 0 vdd vdd gate  sky130_fd_sc_hd__buf_2
 
 .control
 save v(vdd) i(vdd) v(gate) v(pd)
-tran 0.05n 3u
+tran 1n 1.9u
 meas tran gate_rise when v(gate)=0.9 rise=1
-meas tran supply_active avg i(vdd) from=0.6u to=1.6u
-meas tran supply_down avg i(vdd) from=2.5u to=3u
+meas tran supply_active avg i(vdd) from=0.25u to=1.25u
+meas tran supply_down avg i(vdd) from=1.7u to=1.9u
 let active_mw = -1000 * supply_active * v(vdd)[0]
 let pd_ua = -1e6 * supply_down
 let gate_ns = gate_rise * 1e9

@@ -20,24 +20,51 @@ xthreshold xtb.xch.sho disc thr arosh_threshold vdd={vdd} place_ns=2700
 xa1 anode arosh_charge charge_fc=20 arrival_ns=3200
 xa2 anode arosh_charge charge_fc=20 arrival_ns=3330
 
-* 20 fC, then 3 fC swept across the cycles where SHIFT falls (re-arming)
-xb1 anode arosh_charge charge_fc=20 arrival_ns=4200
-xb2 anode arosh_charge charge_fc=3  arrival_ns=4340
-xc1 anode arosh_charge charge_fc=20 arrival_ns=5200
-xc2 anode arosh_charge charge_fc=3  arrival_ns=5355
-xd1 anode arosh_charge charge_fc=20 arrival_ns=6200
-xd2 anode arosh_charge charge_fc=3  arrival_ns=6370
-xe1 anode arosh_charge charge_fc=20 arrival_ns=7200
-xe2 anode arosh_charge charge_fc=3  arrival_ns=7385
+* 20 fC, then 3 fC swept in 10 ns steps across the cycles where SHIFT
+* falls at re-arming, one pair every 450 ns
+xs00 anode arosh_charge charge_fc=20 arrival_ns=4200
+xt00 anode arosh_charge charge_fc=3  arrival_ns=4270
+xs01 anode arosh_charge charge_fc=20 arrival_ns=4650
+xt01 anode arosh_charge charge_fc=3  arrival_ns=4730
+xs02 anode arosh_charge charge_fc=20 arrival_ns=5100
+xt02 anode arosh_charge charge_fc=3  arrival_ns=5190
+xs03 anode arosh_charge charge_fc=20 arrival_ns=5550
+xt03 anode arosh_charge charge_fc=3  arrival_ns=5650
+xs04 anode arosh_charge charge_fc=20 arrival_ns=6000
+xt04 anode arosh_charge charge_fc=3  arrival_ns=6110
+xs05 anode arosh_charge charge_fc=20 arrival_ns=6450
+xt05 anode arosh_charge charge_fc=3  arrival_ns=6570
+xs06 anode arosh_charge charge_fc=20 arrival_ns=6900
+xt06 anode arosh_charge charge_fc=3  arrival_ns=7030
+xs07 anode arosh_charge charge_fc=20 arrival_ns=7350
+xt07 anode arosh_charge charge_fc=3  arrival_ns=7490
+xs08 anode arosh_charge charge_fc=20 arrival_ns=7800
+xt08 anode arosh_charge charge_fc=3  arrival_ns=7950
+xs09 anode arosh_charge charge_fc=20 arrival_ns=8250
+xt09 anode arosh_charge charge_fc=3  arrival_ns=8410
+xs10 anode arosh_charge charge_fc=20 arrival_ns=8700
+xt10 anode arosh_charge charge_fc=3  arrival_ns=8870
+xs11 anode arosh_charge charge_fc=20 arrival_ns=9150
+xt11 anode arosh_charge charge_fc=3  arrival_ns=9330
+xs12 anode arosh_charge charge_fc=20 arrival_ns=9600
+xt12 anode arosh_charge charge_fc=3  arrival_ns=9790
+xs13 anode arosh_charge charge_fc=20 arrival_ns=10050
+xt13 anode arosh_charge charge_fc=3  arrival_ns=10250
+xs14 anode arosh_charge charge_fc=20 arrival_ns=10500
+xt14 anode arosh_charge charge_fc=3  arrival_ns=10710
+xs15 anode arosh_charge charge_fc=20 arrival_ns=10950
+xt15 anode arosh_charge charge_fc=3  arrival_ns=11170
+xs16 anode arosh_charge charge_fc=20 arrival_ns=11400
+xt16 anode arosh_charge charge_fc=3  arrival_ns=11630
 
 * A last 20 fC pulse must still give a hit
-xf1 anode arosh_charge charge_fc=20 arrival_ns=8200
+xlast anode arosh_charge charge_fc=20 arrival_ns=11850
 
 xtb vdd pd thr anode shd hit disc arosh_testbed vdd={vdd} fast_cycles=20 settle_cycles=20
 
 .control
 save v(hit) v(xtb.xch.disc_raw) v(xtb.shift)
-tran 0.5n 8.6u
+tran 1n 12.2u
 
 meas tran disc_fall when v(xtb.xch.disc_raw)=0.9 fall=1 from=3.2u to=3.33u
 let second_after_fall_ns = 1e9 * (3.33e-6 - disc_fall)
@@ -72,7 +99,7 @@ while k <= $edges
   end
   let k = k + 1
 end
-meas tran last_hit max v(hit) from=8.2u to=8.5u
+meas tran last_hit max v(hit) from=11.85u to=12.15u
 let final_hits = last_hit gt 0.9
 echo "hit_edges = $edges"
 echo "hit_lag_ns = $&hit_lag"

@@ -8,143 +8,140 @@
 .subckt arosh_csa_core VDD VSS PD IB IN OUT FAST FB
 
 * control inverters
-XMPDB_P  PDB   PD   VDD VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMPDB_N  PDB   PD   VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.15 ad=0.15 ps=1.58 pd=1.58
-XMFB_P   FASTB FAST VDD VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMFB_N   FASTB FAST VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.15 ad=0.15 ps=1.58 pd=1.58
+XMPDB_P  PDB   PD   VDD VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ logic inverter, min size
+XMPDB_N  PDB   PD   VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.15 ad=0.15 ps=1.58 pd=1.58   $ logic inverter, min size
+XMFB_P   FASTB FAST VDD VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ logic inverter, min size
+XMFB_N   FASTB FAST VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.15 ad=0.15 ps=1.58 pd=1.58   $ logic inverter, min size
 
 * ----------------------------------------------------------------------------
 * Bias distribution
 * ----------------------------------------------------------------------------
-* reference diode, weak inversion so that IB sits near VDD - 0.6 V
-XMPB     IB    IB   VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
-XMPM1    VNB   IB   VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
-XMPM2    VS1R  IB   VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 m=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
+* reference diode and mirrors
+XMPB     IB    IB   VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58       $ 10 uA diode, IB rests at VDD - 1.1 V
+XMPM1    VNB   IB   VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58       $ 10 uA into XMNB
+XMPM2    VS1R  IB   VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 m=2 as=5.8 ad=5.8 ps=40.58 pd=40.58   $ 20 uA into the sink replica
 * 10 uA NMOS reference
-XMNB     VNB   VNB  VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMNB     VNB   VNB  VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58        $ 10 uA diode, unit of every NMOS sink
 
-* sink replica, 20 uA with 0.6 V across 30 kOhm
-XMSR     VS1R  VS1R SR  VSS sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XRSR     SR    VSS  VSS sky130_fd_pr__res_high_po w=1 l=91.1
-* sink gate filter, 40 kHz, bypassed while FAST is high
-XRF1     VS1R  VS1  VSS sky130_fd_pr__res_high_po w=0.35 l=1076
-XCF1     VS1   VSS  sky130_fd_pr__cap_mim_m3_1 w=44.3 l=44.3
-XMF1_N   VS1R  FAST  VS1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMF1_P   VS1R  FASTB VS1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* sink replica
+XMSR     VS1R  VS1R SR  VSS sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58       $ unit of XMS1, 20 uA
+XRSR     SR    VSS  VSS sky130_fd_pr__res_high_po w=1 l=91.1                                      $ 30 kOhm, 0.6 V at 20 uA
+* sink gate filter
+XRF1     VS1R  VS1  VSS sky130_fd_pr__res_high_po w=0.35 l=1076                                   $ 1.07 MOhm, 38 kHz with XCF1
+XCF1     VS1   VSS  sky130_fd_pr__cap_mim_m3_1 w=44.3 l=44.3                                      $ 4 pF, 38 kHz with XRF1
+XMF1_N   VS1R  FAST  VS1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ bypasses XRF1 while FAST, min L
+XMF1_P   VS1R  FASTB VS1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as XMF1_N
 
-* degenerated PMOS reference for the gain-node load, 10 uA
-XMNPD    VPD   VNB  VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMPD     VPD   VPD  SPD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XRPD     VDD   SPD  VSS sky130_fd_pr__res_high_po w=1 l=113.7
-* load gate filter, 80 kHz, bypassed while FAST is high
-XRF2     VPD   VPL  VSS sky130_fd_pr__res_high_po w=0.35 l=1076
-XCF2     VPL   VDD  sky130_fd_pr__cap_mim_m3_1 w=31.3 l=31.3
-XMF2_N   VPD   FAST  VPL VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMF2_P   VPD   FASTB VPL VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* gain-node load reference
+XMNPD    VPD   VNB  VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58       $ 10 uA, copy of XMNB
+XMPD     VPD   VPD  SPD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58     $ unit of XMPL, 10 uA
+XRPD     VDD   SPD  VSS sky130_fd_pr__res_high_po w=1 l=113.7                                     $ 37 kOhm, 0.36 V degeneration at 10 uA
+* load gate filter
+XRF2     VPD   VPL  VSS sky130_fd_pr__res_high_po w=0.35 l=1076                                   $ 1.07 MOhm, 75 kHz with XCF2
+XCF2     VPL   VDD  sky130_fd_pr__cap_mim_m3_1 w=31.3 l=31.3                                      $ 2 pF, 75 kHz with XRF2
+XMF2_N   VPD   FAST  VPL VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ bypasses XRF2 while FAST, min L
+XMF2_P   VPD   FASTB VPL VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as XMF2_N
 
-* first cascode gate, sets the input drain at VDD - 0.2 V
-XRC1     VDD   C1R  VSS sky130_fd_pr__res_high_po w=1 l=60.4
-XMRC1    VC1R  VC1R C1R VDD sky130_fd_pr__pfet_01v8 w=5.6 l=0.18 as=1.62 ad=1.62 ps=11.78 pd=11.78
-XMNC1    VC1R  VNB  VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-* second cascode gate, sets the sink node at VDD - 0.45 V
-XRC2     VDD   C2R  VSS sky130_fd_pr__res_high_po w=1 l=137.3
-XMRC2    VC2R  VC2R C2R VDD sky130_fd_pr__pfet_01v8 w=6.7 l=0.18 as=1.94 ad=1.94 ps=13.98 pd=13.98
-XMNC2    VC2R  VNB  VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* first cascode gate
+XRC1     VDD   C1R  VSS sky130_fd_pr__res_high_po w=1 l=60.4                                         $ 20 kOhm, 0.21 V at 10 uA
+XMRC1    VC1R  VC1R C1R VDD sky130_fd_pr__pfet_01v8 w=5.6 l=0.18 as=1.62 ad=1.62 ps=11.78 pd=11.78   $ XMC1 current density, A at VDD - 0.16 V
+XMNC1    VC1R  VNB  VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58          $ 10 uA, copy of XMNB
+* second cascode gate
+XRC2     VDD   C2R  VSS sky130_fd_pr__res_high_po w=1 l=137.3                                        $ 45 kOhm, 0.46 V at 10 uA
+XMRC2    VC2R  VC2R C2R VDD sky130_fd_pr__pfet_01v8 w=6.7 l=0.18 as=1.94 ad=1.94 ps=13.98 pd=13.98   $ XMC2 current density, B at VDD - 0.43 V
+XMNC2    VC2R  VNB  VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58          $ 10 uA, copy of XMNB
 
-* Cascode gate filters, 40 kHz, bypassed while FAST is high. The input
-* drain follows VC1 and reaches IN through the input Cgd and gds, so the
-* reference noise on these gates must stay out of the shaper band.
-XRF3     VC1R  VC1  VSS sky130_fd_pr__res_high_po w=0.35 l=1076
-XMF3_N   VC1R  FAST  VC1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMF3_P   VC1R  FASTB VC1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XRF4     VC2R  VC2  VSS sky130_fd_pr__res_high_po w=0.35 l=1076
-XMF4_N   VC2R  FAST  VC2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMF4_P   VC2R  FASTB VC2 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* Cascode gate filters, bypassed while FAST is high. The input drain
+* follows VC1 and reaches IN through the input Cgd and gds, so the reference
+* noise on these gates must stay out of the shaper band.
+XRF3     VC1R  VC1  VSS sky130_fd_pr__res_high_po w=0.35 l=1076                                   $ 1.07 MOhm, 38 kHz with XCD1
+XMF3_N   VC1R  FAST  VC1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ bypasses XRF3 while FAST, min L
+XMF3_P   VC1R  FASTB VC1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as XMF3_N
+XRF4     VC2R  VC2  VSS sky130_fd_pr__res_high_po w=0.35 l=1076                                   $ 1.07 MOhm, 38 kHz with XCD2
+XMF4_N   VC2R  FAST  VC2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ bypasses XRF4 while FAST, min L
+XMF4_P   VC2R  FASTB VC2 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as XMF4_N
 
 * ----------------------------------------------------------------------------
 * Input branch
 * ----------------------------------------------------------------------------
-* input: 6 mm, L 0.18, 2.2 mA for gm 35 mS at gm/Id 16
-XMI      A     IN   VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=0.18 nf=4 m=100 as=4.35 ad=4.35 ps=32.3 pd=32.3
-* first cascode carries the whole input current, keeps A low in impedance
-XMC1     B     VC1  A   VDD sky130_fd_pr__pfet_01v8 w=50 l=0.18 nf=2 m=20 as=7.25 ad=7.25 ps=55.8 pd=55.8
-* sink, 113 x replica, 2.26 mA, 0.6 V degeneration for low noise
-XMS1     B     VS1  S1  VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=113 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XRS1     S1    VSS  VSS sky130_fd_pr__res_high_po w=8 l=5.61
-* second cascode carries the remaining 0.15 mA
-XMC2     Y     VC2  B   VDD sky130_fd_pr__pfet_01v8 w=50 l=0.18 nf=2 m=2 as=7.25 ad=7.25 ps=55.8 pd=55.8
+* input transistor
+XMI      A     IN   VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=0.18 nf=4 m=100 as=4.35 ad=4.35 ps=32.3 pd=32.3   $ 6 mm, gm 37 mS at 2.3 mA, gm/Id 16, Cg 5 pF
+* first cascode
+XMC1     B     VC1  A   VDD sky130_fd_pr__pfet_01v8 w=50 l=0.18 nf=2 m=20 as=7.25 ad=7.25 ps=55.8 pd=55.8    $ 1 mm, 2.3 mA, 1/gm 34 Ohm at A
+* current sink
+XMS1     B     VS1  S1  VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=113 as=0.58 ad=0.58 ps=4.58 pd=4.58            $ 113 x XMSR, 2.2 mA, 94 % of the input
+XRS1     S1    VSS  VSS sky130_fd_pr__res_high_po w=8 l=5.61                                                 $ 280 Ohm, 0.6 V degeneration for low noise
+* second cascode
+XMC2     Y     VC2  B   VDD sky130_fd_pr__pfet_01v8 w=50 l=0.18 nf=2 m=2 as=7.25 ad=7.25 ps=55.8 pd=55.8     $ 100 um, 0.15 mA at the density of XMRC2
 
 * The signal current is folded by a degenerated NMOS mirror so that the
 * first stage is non-inverting and the inverting output stage closes a
 * negative loop through Cf.
-XMY      Y     Y    SY  VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
-XRY      SY    VSS  VSS sky130_fd_pr__res_high_po w=2 l=11
-XMZ      Z     Y    SZ  VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
-XRZ      SZ    VSS  VSS sky130_fd_pr__res_high_po w=2 l=11
-* gain-node load, 15 x reference, 0.15 mA
-XMPL     Z     VPL  SPL VDD sky130_fd_pr__pfet_01v8 w=8 l=1 m=15 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XRPL     VDD   SPL  VSS sky130_fd_pr__res_high_po w=2 l=13.4
+XMY      Y     Y    SY  VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58       $ 0.15 mA diode, Vov 0.15 V, L 0.5
+XRY      SY    VSS  VSS sky130_fd_pr__res_high_po w=2 l=11                                           $ 2 kOhm, 0.3 V degeneration at 0.15 mA
+XMZ      Z     Y    SZ  VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58       $ matched to XMY
+XRZ      SZ    VSS  VSS sky130_fd_pr__res_high_po w=2 l=11                                           $ matched to XRY, raises rout at Z
+* gain-node load
+XMPL     Z     VPL  SPL VDD sky130_fd_pr__pfet_01v8 w=8 l=1 m=15 as=2.32 ad=2.32 ps=16.58 pd=16.58   $ 15 x XMPD, 0.15 mA
+XRPL     VDD   SPL  VSS sky130_fd_pr__res_high_po w=2 l=13.4                                         $ 2.4 kOhm, XRPD / 15
 
 * ----------------------------------------------------------------------------
 * Output stage
 * ----------------------------------------------------------------------------
-* inverting PMOS stage, wide for gm over 2 mS at 0.16 mA, L 0.18 keeps Z
-* low enough for the load mirror at ff_hot
-XMP2     OUT   Z    VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=0.18 nf=6 as=17.4 ad=17.4 ps=126 pd=126
-XMN2     OUT   VNB  VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 m=15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-* Miller compensation, 0.72 pF for a 72 MHz loop crossover at 30 pF. The
-* 3 kOhm nulling resistor puts the zero near the output pole that the
-* shaper input makes, for a step overshoot under 5 %.
-XCC      OUT   CC   sky130_fd_pr__cap_mim_m3_1 w=19 l=19
-XRCC     CC    Z    VSS sky130_fd_pr__res_high_po w=1 l=10
+* inverting PMOS stage, L 0.18 keeps Z low enough for the load mirror at
+* ff_hot
+XMP2     OUT   Z    VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=0.18 nf=6 as=17.4 ad=17.4 ps=126 pd=126   $ gm 2.3 mS at 0.16 mA
+XMN2     OUT   VNB  VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 m=15 as=1.16 ad=1.16 ps=8.58 pd=8.58      $ 15 x XMNB, 0.16 mA
+* Miller compensation. The nulling resistor puts the zero near the output
+* pole that the shaper input makes, for a step overshoot under 5 %.
+XCC      OUT   CC   sky130_fd_pr__cap_mim_m3_1 w=19 l=19                                              $ 0.73 pF, 69 MHz loop crossover at 30 pF
+XRCC     CC    Z    VSS sky130_fd_pr__res_high_po w=1 l=10                                            $ 3.6 kOhm nulling resistor
 * estimated wiring of the output
 Cwire_out OUT VSS 20f
 
-* Bias line decoupling, 4 pF on the filtered cascode gates and 2 pF on VNB.
-* Without it these gates follow the signal through the device capacitances
-* above 1 MHz and cost about 20 degrees of loop phase.
-XCD1     VC1   VDD  sky130_fd_pr__cap_mim_m3_1 w=44.3 l=44.3
-XCD2     VC2   VDD  sky130_fd_pr__cap_mim_m3_1 w=44.3 l=44.3
-XCD3     VNB   VSS  sky130_fd_pr__cap_mim_m3_1 w=31.3 l=31.3
+* Bias line decoupling. Without it these gates follow the signal through the
+* device capacitances above 1 MHz and cost about 20 degrees of loop phase.
+XCD1     VC1   VDD  sky130_fd_pr__cap_mim_m3_1 w=44.3 l=44.3   $ 4 pF, also the filter cap of XRF3
+XCD2     VC2   VDD  sky130_fd_pr__cap_mim_m3_1 w=44.3 l=44.3   $ 4 pF, also the filter cap of XRF4
+XCD3     VNB   VSS  sky130_fd_pr__cap_mim_m3_1 w=31.3 l=31.3   $ 2 pF on VNB
 
 * ----------------------------------------------------------------------------
 * Feedback
 * ----------------------------------------------------------------------------
-* Cf 0.5 pF, one square
-XCF      FB    IN   sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-* Reset replica sink, 50 nA, as two L 10 devices in series, because the ss
-* model of a single 0.42 x 20 device has a negative Pclm and stalls the
-* transient.
-XMNR1    VGR   VNB  NR  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 as=0.12 ad=0.12 ps=1.42 pd=1.42
-XMNR2    NR    VNB  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 as=0.12 ad=0.12 ps=1.42 pd=1.42
-* reset MOS, about 10 MOhm set by the replica biased from FB. LVT with
-* the well on FB, because the standard PMOS threshold leaves no gate room
-* below an input that rests near 1 V
-XMRR     VGR   VGR  FB  FB  sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMR      IN    VGR  FB  FB  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* feedback capacitor
+XCF      FB    IN   sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65                                       $ 0.5 pF, 2 mV/fC, one square
+* Reset replica sink as two L 10 devices in series, because the ss model
+* of a single 0.42 x 20 device has a negative Pclm and stalls the transient.
+XMNR1    VGR   VNB  NR  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 as=0.12 ad=0.12 ps=1.42 pd=1.42      $ 73 nA, W/L 1/190 of XMNB
+XMNR2    NR    VNB  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 as=0.12 ad=0.12 ps=1.42 pd=1.42      $ series half of XMNR1
+* Reset MOS with its replica biased from FB. LVT with the well on FB,
+* because the standard PMOS threshold leaves no gate room below an input
+* that rests near 1 V.
+XMRR     VGR   VGR  FB  FB  sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58      $ replica, Vsg 0.36 V at 73 nA
+XMR      IN    VGR  FB  FB  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 as=0.12 ad=0.12 ps=1.42 pd=1.42   $ 8.6 MOhm, 4.3 us decay with XCF
 
-* FAST switch. 15.6 kOhm puts the feedback zero at 20 MHz, well below the
-* loop crossover, and still settles IN from either rail within 0.9 us.
-XMSW_N   FB    FAST  SW VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMSW_P   FB    FASTB SW VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XRSW     SW    IN   VSS sky130_fd_pr__res_high_po w=1 l=52
+* FAST switch. The feedback zero sits well below the loop crossover, and
+* IN still settles from either rail within 0.9 us.
+XMSW_N   FB    FAST  SW VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58   $ transmission gate, Ron small against XRSW
+XMSW_P   FB    FASTB SW VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58   $ as XMSW_N
+XRSW     SW    IN   VSS sky130_fd_pr__res_high_po w=1 l=52                                       $ 17 kOhm, zero at 18 MHz with XCF
 
 * ----------------------------------------------------------------------------
 * Power-down
 * ----------------------------------------------------------------------------
-XMOFF1   IB    PDB  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMOFF2   VPD   PDB  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMOFF3   VPL   PDB  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMOFF4   VC1   PDB  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMOFF5   VC2   PDB  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMOFF12  VC1R  PDB  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMOFF13  VC2R  PDB  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMOFF6   Z     PDB  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMOFF7   VGR   PDB  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMOFF8   VNB   PD   VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMOFF9   VS1R  PD   VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMOFF10  VS1   PD   VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMOFF11  Y     PD   VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMOFF1   IB    PDB  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ pulls IB to VDD, min L
+XMOFF2   VPD   PDB  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ pulls VPD to VDD, min L
+XMOFF3   VPL   PDB  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ pulls VPL to VDD, min L
+XMOFF4   VC1   PDB  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ pulls VC1 to VDD, min L
+XMOFF5   VC2   PDB  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ pulls VC2 to VDD, min L
+XMOFF12  VC1R  PDB  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ pulls VC1R to VDD, min L
+XMOFF13  VC2R  PDB  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ pulls VC2R to VDD, min L
+XMOFF6   Z     PDB  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ pulls Z to VDD, min L
+XMOFF7   VGR   PDB  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ pulls VGR to VDD, min L
+XMOFF8   VNB   PD   VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ pulls VNB to VSS, min L
+XMOFF9   VS1R  PD   VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ pulls VS1R to VSS, min L
+XMOFF10  VS1   PD   VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ pulls VS1 to VSS, min L
+XMOFF11  Y     PD   VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ pulls Y to VSS, min L
 
 .ends arosh_csa_core
 

@@ -6,10 +6,10 @@
 * ----------------------------------------------------------------------------
 * Control inverters
 * ----------------------------------------------------------------------------
-XIPDN    PDB    PD     VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 as=0.145 ad=0.145 ps=1.58  pd=1.58
-XIPDP    PDB    PD     VDD    VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58
-XISHN    SHIFTB SHIFT  VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 as=0.145 ad=0.145 ps=1.58  pd=1.58
-XISHP    SHIFTB SHIFT  VDD    VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58
+XIPDN    PDB    PD     VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 as=0.145 ad=0.145 ps=1.58  pd=1.58  $ logic inverter, min size
+XIPDP    PDB    PD     VDD    VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58  $ logic inverter, min size
+XISHN    SHIFTB SHIFT  VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 as=0.145 ad=0.145 ps=1.58  pd=1.58  $ logic inverter, min size
+XISHP    SHIFTB SHIFT  VDD    VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58  $ logic inverter, min size
 
 * ----------------------------------------------------------------------------
 * Bias
@@ -80,8 +80,8 @@ XM7PD    OUTA   PD     VSS    VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 as=
 * ----------------------------------------------------------------------------
 * Output buffer
 * ----------------------------------------------------------------------------
-XIO1N    OUTB   OUTA   VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 as=0.145 ad=0.145 ps=1.58  pd=1.58
-XIO1P    OUTB   OUTA   VDD    VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58
+XIO1N    OUTB   OUTA   VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 as=0.145 ad=0.145 ps=1.58  pd=1.58  $ logic inverter, min size
+XIO1P    OUTB   OUTA   VDD    VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58  $ logic inverter, min size
 XIO2N    OUT    OUTB   VSS    VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58  $ about 10 fF load
 XIO2P    OUT    OUTB   VDD    VDD  sky130_fd_pr__pfet_01v8     w=2    l=0.15 as=0.58  ad=0.58  ps=4.58  pd=4.58  $ about 10 fF load
 
@@ -97,14 +97,14 @@ XMU0     U0     VBN    VSS    VSS  sky130_fd_pr__nfet_01v8     w=1    l=4    m=1
 XMU1     U1     VBN    VSS    VSS  sky130_fd_pr__nfet_01v8     w=1    l=4    m=2  as=0.29  ad=0.29  ps=2.58  pd=2.58  $ 2 units
 XMU2     U2     VBN    VSS    VSS  sky130_fd_pr__nfet_01v8     w=1    l=4    m=4  as=0.29  ad=0.29  ps=2.58  pd=2.58  $ 4 units
 XMU3     U3     VBN    VSS    VSS  sky130_fd_pr__nfet_01v8     w=1    l=4    m=8  as=0.29  ad=0.29  ps=2.58  pd=2.58  $ 8 units
-XSU0     TRM    TRIM0  U0     VSS  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 as=0.145 ad=0.145 ps=1.58  pd=1.58
-XSU1     TRM    TRIM1  U1     VSS  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 as=0.145 ad=0.145 ps=1.58  pd=1.58
-XSU2     TRM    TRIM2  U2     VSS  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 as=0.145 ad=0.145 ps=1.58  pd=1.58
-XSU3     TRM    TRIM3  U3     VSS  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 as=0.145 ad=0.145 ps=1.58  pd=1.58
+XSU0     TRM    TRIM0  U0     VSS  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 as=0.145 ad=0.145 ps=1.58  pd=1.58  $ bit switch, min size, 1.25 uA
+XSU1     TRM    TRIM1  U1     VSS  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 as=0.145 ad=0.145 ps=1.58  pd=1.58  $ bit switch, min size, 2.5 uA
+XSU2     TRM    TRIM2  U2     VSS  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 as=0.145 ad=0.145 ps=1.58  pd=1.58  $ bit switch, min size, 5 uA
+XSU3     TRM    TRIM3  U3     VSS  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 as=0.145 ad=0.145 ps=1.58  pd=1.58  $ bit switch, min size, 10 uA
 XSS1     TRP    TRIM4  TRM    VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58  $ sign high, sources into X2
 XSS2     X2     SIGNB  TRM    VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58  $ sign low, sinks from X2
-XISGN    SIGNB  TRIM4  VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 as=0.145 ad=0.145 ps=1.58  pd=1.58
-XISGP    SIGNB  TRIM4  VDD    VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58
+XISGN    SIGNB  TRIM4  VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 as=0.145 ad=0.145 ps=1.58  pd=1.58  $ logic inverter, min size
+XISGP    SIGNB  TRIM4  VDD    VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58  $ logic inverter, min size
 XMP1     TRP    TRP    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=4    l=2    as=1.16  ad=1.16  ps=8.58  pd=8.58  $ 19 uA full scale, L 2 for matching
 XMP2     X2     TRP    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=4    l=2    as=1.16  ad=1.16  ps=8.58  pd=8.58  $ matches XMP1
 XMPOFF   TRP    TRIM4  VDD    VDD  sky130_fd_pr__pfet_01v8     w=1    l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58  $ keeps XMP2 off for a positive sign

@@ -63,3 +63,12 @@ sequencer, so every channel bench now runs one transient: a bench-side
 sample-and-hold places THR at the trip point found earlier in the same run,
 and the wake-up bench runs both starting levels of IN at once, as two
 channels on one sequencer.
+
+1.9 Sequencer counting extra clock edges
+----------------------------------------
+With the d_cosim input bridge reading X between 40 % and 60 % of the supply,
+every clock edge that ngspice sampled inside that band reached the Verilog as
+two rising edges (0 to X, then X to 1). With time steps of 0.5 ns or more the
+sequencer ended FAST after 116 real cycles instead of 200, and at ss_cold
+the CSA was left railed at arming. Both bridge thresholds are now at half the
+supply, so the logic never sees X.

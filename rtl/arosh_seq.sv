@@ -94,7 +94,8 @@ module arosh_seq (
         end
       end
 
-      SETTLE: begin
+      // Both count only cycles with the comparator low
+      SETTLE, LOCKOUT: begin
         if (!disc_sync) begin
           if (last) begin
             state_next  = REARM;
@@ -135,36 +136,25 @@ module arosh_seq (
         end
       end
 
-      LOCKOUT: begin
-        if (!disc_sync) begin
-          if (last) begin
-            state_next  = REARM;
-            count_next  = RearmCycles[8:0];
-            missed_next = 1'b0;
-          end else begin
-            count_next = count - 9'd1;
-          end
-        end
-      end
-
       default: begin
         state_next = SLEEP;
         count_next = '0;
         gate_next  = 1'b0;
       end
     endcase
+
+    // Power-down held through its synchroniser
+    if (pd_sync) begin
+      state_next  = SLEEP;
+      count_next  = '0;
+      gate_next   = 1'b0;
+      missed_next = 1'b0;
+    end
   end
 
   // State and outputs
   always_ff @(posedge clk or posedge clear) begin
     if (clear) begin
-      state  <= SLEEP;
-      count  <= '0;
-      gate   <= 1'b0;
-      missed <= 1'b0;
-      fast   <= 1'b0;
-      shift  <= 1'b1;
-    end else if (pd_sync) begin
       state  <= SLEEP;
       count  <= '0;
       gate   <= 1'b0;
