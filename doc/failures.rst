@@ -72,3 +72,89 @@ two rising edges (0 to X, then X to 1). With time steps of 0.5 ns or more the
 sequencer ended FAST after 116 real cycles instead of 200, and at ss_cold
 the CSA was left railed at arming. Both bridge thresholds are now at half the
 supply, so the logic never sees X.
+
+1.10 CSA loop with the real shaper load
+---------------------------------------
+Loaded by a capacitor to a stiff source the CSA showed 50 degrees, but the
+shaper's input capacitor into the virtual ground of its first op-amp left a
+25 % overshoot on a 10 fC step. The shaper's CR passed the overshoot and the
+chain gain came out 9.16 mV/fC instead of 7.9. The cascode gates VC1 and VC2
+and the NMOS reference VNB followed the signal through the cascode
+capacitances. They are now decoupled and filtered, the output stage is wider
+with a smaller Cc and a larger nulling resistor, and csa_loop is loaded by the
+real shaper. The step overshoots 2.2 % at tt.
+
+1.11 Phase margin with FAST closed
+----------------------------------
+With a 5 kOhm switch the zero 1/(2 pi Rsw Cf) sat near the loop crossover,
+and the follower loop kept 22 degrees at tt and 5 degrees at ff_hot. The
+switch resistance is now about 17 kOhm, which puts the zero near 18 MHz and
+still settles IN within 0.9 us.
+
+1.12 Bias-line noise in the CSA
+-------------------------------
+The unfiltered cascode gates carried the reference current noise to the
+input drain, and through the input device's Cgd and output conductance to IN.
+Bias devices made 75 % of the output noise and the ENC was 3558 e- at tt. The
+cascode gates now have 43 kHz filters, bypassed while FAST is high, and the
+bias generator's mirrors are four times larger in area. The input device's
+share is now about 60 %.
+
+1.13 Transient stall at ss_cold
+-------------------------------
+An nfet 0.42/20 in the reset replica and a pfet 1/20 in the bias start-up
+have a negative Pclm in the ss model, which ngspice's model check would
+refuse. The transient stopped with "timestep too small". Each is now a
+series stack of shorter devices.
+
+1.14 Shaper baseline spread
+---------------------------
+Op-amp offsets of 1.6 to 1.8 mV passed the biquad's DC gain, and the SHO
+baseline had a sigma of 17 mV over 20 mismatch samples, far beyond the 4 mV
+threshold budget. A slow servo now integrates SHO against a matched divider
+reference onto the second op-amp's reference, and the sigma is 1.0 mV in the
+channel's offset run.
+
+1.15 Shaper gain against amplitude and op-amp latch-up
+------------------------------------------------------
+A high-overdrive second-stage NMOS sat at the edge of triode with SHO at its
+baseline, and the gain was 3.21 at 5 mV against 3.66 at 230 mV. A wide
+low-overdrive device fixed it. A high-overdrive load mirror then cut the
+input pair off at ff_hot and both op-amps latched low, so the mirror went
+back to 24/1.5.
+
+1.16 Comparator window collapse
+-------------------------------
+With the planned cross-coupled ratio of 1.2 the window was only 8.6 mV with
+regular-threshold loads at L 1, because the two sides sit at very different
+drain voltages and the output conductance eats the positive feedback. The
+loads are now low-threshold devices, the ratio is 1.36 and later 1.5, and the
+input pair's bulk is tied to VDD so that it stays saturated at ff_hot.
+
+1.17 Comparator slow at small overdrive
+---------------------------------------
+In the reset state the low output node sat at 0.15 V, held by a
+cross-coupled device in triode, and a 10 mV overdrive needed 9 ns to lift it.
+Scaling the core or adding a pre-amplifier did not help, because the window
+referred to INP fixes the current available at a given overdrive. Two small
+follower clamps now hold the low node near 0.43 V, and the delay difference
+between 10 mV and 500 mV overdrive is 2.0 ns at ss_cold.
+
+1.18 Power testbench too slow
+-----------------------------
+The whole channel with 180 kit cells of synthesised sequencer ran past 30
+minutes for 3 us at a 50 ps step. The sequencer was rewritten with one
+down-counter for all states (143 cells), the bench starts at its operating
+point with short FAST and SETTLE counts, and it runs 1.9 us at a 1 ns step,
+about 13 minutes at tt.
+
+1.19 Baseline servo dead after power-down (open)
+------------------------------------------------
+The shaper's slow servo runs on 5 to 24 nA, and its internal nodes carry
+about 1 pF each, so after power-down they need tens of us to reach their
+operating points while the servo output floats. At ss_cold SHO stayed at
+0.64 to 0.88 V after the wake-up, the comparator stayed high and the channel
+never armed. A short FAST window from the operating point leaves about 10 mV
+of drift at ss_cold, which moves the placed threshold in double_pulse and
+walk. The fix in work is a servo whose internal nodes are driven by
+microamps.
