@@ -46,9 +46,9 @@ foreach q 5 10 20 50 100 115
     echo "cf_effective_pf = $&cf_effective_pf"
   end
   if $q >= 100
-    echo "stage1_min_$q""fc_v = $&stage1_min"
+    echo "stage1_min_v_$q = $&stage1_min"
   end
-  echo "peak_$q""fc_mv = $&peak_mv"
+  echo "peak_mv_$q = $&peak_mv"
 end
 
 * Least-squares slope over 5 to 50 fC

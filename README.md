@@ -54,7 +54,56 @@ specification that is not built yet. A release is not cut while it is open.
 
 ## 3 Results
 
-RESULTS_TABLE
+The table below gives every row of the specification and of the project at
+each corner, from `signoff run signoff/arosh.toml` on the tree of commit
+3bdcf2a. Every figure comes from the schematic: no block is drawn yet, and
+the channel testbenches run the sequencer as RTL (the power testbench as its
+synthesised netlist of kit cells). The ENC is an estimate from .noise. Each
+cell gives the value nearest the limit at that corner. Rows marked missed or
+not measured are listed with their reasons in `signoff/pending`.
+
+| Row | Limit | tt | ss_cold | ff_hot | Unit | Status | Netlist |
+|---|---|---|---|---|---|---|---|
+| ENC at 30 pF and 25 ns, estimate from .noise, schematic | at most 1500 | 1145 | 1007 | 1403 | e- | met on the schematic | schematic |
+| Charge gain, 8 mV/fC within 15% | at least 6.8, at most 9.2 | 7.859 | 6.935 | 8.782 | mV/fC | met on the schematic | schematic |
+| Hits from two 3 fC pulses 500 ns apart | at least 2, at most 2 | 2 | 2 | 2 | hits | met on the schematic | schematic |
+| Armed hysteresis measured in the double-pulse run | at least 24 | 39.12 | 29.81 | 38.05 | mV | met on the schematic | schematic |
+| Threshold above baseline in the double-pulse run | at least 11, at most 13 | 12.18 | 14.28 | 13.31 | mV | missed on the schematic | schematic |
+| Time walk from 5 to 100 fC at the 12 mV threshold | at most 12 | 7.325 | 9.336 | 6.699 | ns | met on the schematic | schematic |
+| Threshold above baseline in the walk run | at least 11, at most 13 | 11.76 | 13.67 | 12.91 | mV | missed on the schematic | schematic |
+| Threshold offset sigma at the shaper output, before trim (50 samples, sigma) | at most 4 | 3.692 |  |  | mV | met on the schematic | schematic |
+| Wake-up from power-down release to armed | at most 5 |  |  |  | us | not measured |  |
+| Baseline error at the instant of arming | at most 3 |  |  |  | mV | not measured |  |
+| Active power, armed and idle, clocked at 100 MHz | at most 9 | 8.503 |  |  | mW | met on the schematic | schematic |
+| Hits from 1, 5, 20 and 100 fC at the 12 mV threshold, typical | at least 3, at most 3 | 3 |  |  | hits | met on the schematic | schematic |
+| Hits from 1, 5, 20 and 100 fC at the 12 mV threshold | at least 3, at most 3 | 3 | 3 | 3 | hits | met on the schematic | schematic |
+| CSA loop phase margin at 30 pF | at least 45 | 71.87 | 69.63 | 74.75 | deg | met on the schematic | schematic |
+| Shaper op-amp loop phase margin, worst stage | at least 45 | 75.93 | 65.73 | 82.4 | deg | met on the schematic | schematic |
+| Bias start-up from power-down release and from a supply ramp | at most 1000 | 217.6 | 239 | 171.8 | ns | met on the schematic | schematic |
+| Model charge gain against the transistors | at most 5 |  |  |  | % | not measured |  |
+| Self-checking sequencer bench | at most 0 |  |  |  | failures | not measured |  |
+| Unknown outputs after reset in Icarus | at most 0 |  |  |  | outputs | not measured |  |
+| Setup slack at the slow corner, 5% derate | at least 0 |  |  |  | ns | not measured |  |
+| Hold slack at the slow corner, 5% derate | at least 0 |  |  |  | ns | not measured |  |
+| Setup slack at the fast corner, 5% derate | at least 0 |  |  |  | ns | not measured |  |
+| Hold slack at the fast corner, 5% derate | at least 0 |  |  |  | ns | not measured |  |
+| Routing violations after detailed routing | at most 0 |  |  |  | violations | not measured |  |
+| Power-down current | at most 5 |  |  | 4.568 | uA | met on the schematic (stretch) | schematic |
+| Nonlinearity over 0 to 100 fC, on the model | at most 1 |  |  |  | % | not measured (stretch) |  |
+| HIT lag behind DISC for pulses in lockout and at re-arming | at most 2 | 0.26 | 0.381 | 0.22 | ns | met on the schematic | schematic |
+| A 20 fC pulse after those still gives a hit | at least 1, at most 1 | 1 | 1 | 0 | hits | missed on the schematic | schematic |
+| Armed hysteresis of the comparator alone | at least 24 | 38.48 | 33.03 | 38.8 | mV | met on the schematic | schematic |
+| Lift less the armed hysteresis plus 6 mV | at least 0 | 8.07 | 5.759 | 19.12 | mV | met on the schematic | schematic |
+| Delay at 10 mV less delay at 500 mV overdrive | at most 2.5 |  | 1.974 |  | ns | met on the schematic | schematic |
+
+The budgets of the plan compare as follows at tt. Power is 8.5 mW against a
+budget of 6.05 mW, because the CSA runs 2.5 mA (2.2 mA in the input device
+for 35 mS of gm) and the shaper 1.2 mA (its baseline servo and lower noise).
+The ENC is 1145 e- at tt and 1403 e- at ff_hot, of which the input device
+makes about 60 % of the mean square and the shaper's op-amps most of the
+rest. The gain is 7.86 mV/fC, 0.5 % under the planned 7.9. The walk is
+9.3 ns at ss_cold against the planned 11.1 ns, of which 8.0 ns is the shaped
+edge and 1.4 ns the comparator.
 
 ## 4 Tools
 
@@ -72,7 +121,7 @@ The directories are listed below.
 | cells/ | One block a file, with the reason for each size beside the device |
 | rtl/ | arosh_seq.sv and its d_cosim wrapper |
 | benches/ | ngspice testbenches, detector, clock and sequencer models |
-| arosh/ | ENC and walk measurement, gate-level netlist writer |
+| arosh/ | ENC and walk measurement, gate-level netlist writer, results table |
 | flow/ | Yosys synthesis script |
 | tests/ | pytest, own inputs in tests/cases/ |
 | signoff/ | arosh.toml, the locked arosh.limits.toml, pending |
