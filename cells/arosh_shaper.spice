@@ -37,15 +37,15 @@ XMn2   ib2   nb    VSS  VSS  sky130_fd_pr__nfet_01v8  w=4 l=2  as=1.16  ad=1.16 
 XRs0   vr1   vcl   VSS  sky130_fd_pr__res_high_po w=2 l=38.1   $ unit 6.4 kOhm, vr1 = 0.77 V
 XRs1   vcl   vtap  VSS  sky130_fd_pr__res_high_po w=2 l=38.1   $ unit, vcl = 11/12 vr1 clamps the idle switch
 XRs2   vtap  s2    VSS  sky130_fd_pr__res_high_po w=2 l=38.1   $ unit, vtap = 10/12 vr1
-XRs3   s2    s3    VSS  sky130_fd_pr__res_high_po w=2 l=38.1
-XRs4   s3    s4    VSS  sky130_fd_pr__res_high_po w=2 l=38.1
-XRs5   s4    s5    VSS  sky130_fd_pr__res_high_po w=2 l=38.1
-XRs6   s5    s6    VSS  sky130_fd_pr__res_high_po w=2 l=38.1
-XRs7   s6    s7    VSS  sky130_fd_pr__res_high_po w=2 l=38.1
-XRs8   s7    s8    VSS  sky130_fd_pr__res_high_po w=2 l=38.1
-XRs9   s8    s9    VSS  sky130_fd_pr__res_high_po w=2 l=38.1
-XRs10  s9    s10   VSS  sky130_fd_pr__res_high_po w=2 l=38.1
-XRs11  s10   VSS   VSS  sky130_fd_pr__res_high_po w=2 l=38.1
+XRs3   s2    s3    VSS  sky130_fd_pr__res_high_po w=2 l=38.1   $ unit, string current sets the taps
+XRs4   s3    s4    VSS  sky130_fd_pr__res_high_po w=2 l=38.1   $ unit, string current sets the taps
+XRs5   s4    s5    VSS  sky130_fd_pr__res_high_po w=2 l=38.1   $ unit, string current sets the taps
+XRs6   s5    s6    VSS  sky130_fd_pr__res_high_po w=2 l=38.1   $ unit, string current sets the taps
+XRs7   s6    s7    VSS  sky130_fd_pr__res_high_po w=2 l=38.1   $ unit, string current sets the taps
+XRs8   s7    s8    VSS  sky130_fd_pr__res_high_po w=2 l=38.1   $ unit, string current sets the taps
+XRs9   s8    s9    VSS  sky130_fd_pr__res_high_po w=2 l=38.1   $ unit, string current sets the taps
+XRs10  s9    s10   VSS  sky130_fd_pr__res_high_po w=2 l=38.1   $ unit, string current sets the taps
+XRs11  s10   VSS   VSS  sky130_fd_pr__res_high_po w=2 l=38.1   $ unit, string current sets the taps
 XCsa   vr1   vtap  sky130_fd_pr__cap_mim_m3_1 w=77.5 l=77.5   $ 12 pF, with XCsb a compensated 2:10 divider
 XCsb   vtap  VSS   sky130_fd_pr__cap_mim_m3_1 w=34.6 l=34.6   $ 2.4 pF, ratio 1:5 to XCsa as the resistors
 
