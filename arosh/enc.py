@@ -92,7 +92,7 @@ def measure(run_dir, charge_fc, inject_s):
     if "frequency" not in columns or "onoise_spectrum" not in columns:
         raise MeasurementError("noise_density.txt lacks frequency or onoise_spectrum")
     pulse = read_table(run_dir / "noise_pulse.txt")
-    if "time" not in columns and "time" not in pulse:
+    if "time" not in pulse:
         raise MeasurementError("noise_pulse.txt lacks time")
     signal = [name for name in pulse if name != "time"]
     if len(signal) != 1:

@@ -3,7 +3,10 @@ AROSH design failures
 =======================
 
 Each note gives a failure met while the channel was designed, its cause and
-its fix. Figures name the run that showed them.
+its fix. Every figure is from the schematic. Figures marked as scratch come
+from designers' own decks of the block (signoff's model set-up, one corner);
+the others name the bench of `signoff sim signoff/arosh.toml` or the whole
+`signoff run` that showed them.
 
 1. Design failures
 ==================
@@ -20,7 +23,7 @@ costs 0.15 mA, and its noise has no line of its own in the noise budget.
 ----------------------------------
 The first start-up device joined the PMOS and NMOS gate lines. At ss_cold
 (pfet threshold about 1.16 V) both diodes then sat below threshold and the
-multiplier stayed at 0.1 uA. The start-up device now pulls the PMOS gate line
+multiplier stayed at 0.1 uA (scratch operating point). The start-up device now pulls the PMOS gate line
 to VSS alone.
 
 1.3 Kit model bins
@@ -32,25 +35,27 @@ start-up pull-up as 1/20.
 1.4 Reset MOS without gate room
 -------------------------------
 With a standard PMOS the reset device's replica drove its gate to 0.02 V,
-because IN rests near 1.0 V at tt and the pfet threshold is about 0.9 V. The
+because IN rests near 1.0 V at tt and the pfet threshold is about 0.9 V
+(scratch operating point). The
 reset device and its replica are pfet_01v8_lvt with the well on the feedback
 node.
 
 1.5 Op-amp mirrors below the IB compliance
 ------------------------------------------
 Op-amp mirrors on standard pfet at L 0.5 put IB at 0.59 V, under the 0.6 V
-compliance, and gave 20 to 25 % less current than the finger ratio. They are
+compliance, and gave 20 to 25 % less current than the finger ratio
+(scratch). They are
 now low-threshold PMOS at L 1 with one finger width throughout.
 
 1.6 Op-amp bandwidth
 --------------------
 A W 48 L 1 input pair in strong inversion had gm 0.54 mS and left the GBW at
-130 MHz. The pair is now W 120 L 0.75 with Cc 0.3 pF.
+130 MHz (scratch). The pair is now W 120 L 0.75 with Cc 0.3 pF.
 
 1.7 Shaper peaking time
 -----------------------
 With the ideal pole values the shaper peaked 30 ns after a clean step instead
-of 23 ns, because of the op-amps' delay and the wiring. All shaper resistors
+of 23 ns (scratch), because of the op-amps' delay and the wiring. All shaper resistors
 were scaled by 0.7 and Cf1 trimmed for the gain.
 
 1.8 d_cosim runs once a process
@@ -70,24 +75,27 @@ With the d_cosim input bridge reading X between 40 % and 60 % of the supply,
 every clock edge that ngspice sampled inside that band reached the Verilog as
 two rising edges (0 to X, then X to 1). With time steps of 0.5 ns or more the
 sequencer ended FAST after 116 real cycles instead of 200, and at ss_cold
-the CSA was left railed at arming. Both bridge thresholds are now at half the
+the CSA was left railed at arming (wakeup at ss_cold in the whole run of
+commit c347ea3, and a scratch deck of the sequencer alone). Both bridge thresholds are now at half the
 supply, so the logic never sees X.
 
 1.10 CSA loop with the real shaper load
 ---------------------------------------
-Loaded by a capacitor to a stiff source the CSA showed 50 degrees, but the
-shaper's input capacitor into the virtual ground of its first op-amp left a
-25 % overshoot on a 10 fC step. The shaper's CR passed the overshoot and the
-chain gain came out 9.16 mV/fC instead of 7.9. The cascode gates VC1 and VC2
+Loaded by a capacitor to a stiff source the CSA showed 50 degrees
+(csa_loop at tt), but the shaper's input capacitor into the virtual ground
+of its first op-amp left a 25 % overshoot on a 10 fC step (scratch). The
+shaper's CR passed the overshoot and the chain gain came out 9.16 mV/fC
+instead of 7.9 (gain at tt). The cascode gates VC1 and VC2
 and the NMOS reference VNB followed the signal through the cascode
 capacitances. They are now decoupled and filtered, the output stage is wider
 with a smaller Cc and a larger nulling resistor, and csa_loop is loaded by the
-real shaper. The step overshoots 2.2 % at tt.
+real shaper. The step overshoots 2.2 % at tt (csa_loop).
 
 1.11 Phase margin with FAST closed
 ----------------------------------
 With a 5 kOhm switch the zero 1/(2 pi Rsw Cf) sat near the loop crossover,
-and the follower loop kept 22 degrees at tt and 5 degrees at ff_hot. The
+and the follower loop kept 22 degrees at tt and 5 degrees at ff_hot
+(csa_loop, phase_margin_fast_deg). The
 switch resistance is now about 17 kOhm, which puts the zero near 18 MHz and
 still settles IN within 0.9 us.
 
@@ -95,10 +103,11 @@ still settles IN within 0.9 us.
 -------------------------------
 The unfiltered cascode gates carried the reference current noise to the
 input drain, and through the input device's Cgd and output conductance to IN.
-Bias devices made 75 % of the output noise and the ENC was 3558 e- at tt. The
+Bias devices made 75 % of the output noise and the ENC was 3558 e- at tt
+(noise). The
 cascode gates now have 43 kHz filters, bypassed while FAST is high, and the
 bias generator's mirrors are four times larger in area. The input device's
-share is now about 60 %.
+share is now about 60 % (noise at tt).
 
 1.13 Transient stall at ss_cold
 -------------------------------
@@ -110,15 +119,15 @@ series stack of shorter devices.
 1.14 Shaper baseline spread
 ---------------------------
 Op-amp offsets of 1.6 to 1.8 mV passed the biquad's DC gain, and the SHO
-baseline had a sigma of 17 mV over 20 mismatch samples, far beyond the 4 mV
-threshold budget. A slow servo now integrates SHO against a matched divider
-reference onto the second op-amp's reference, and the sigma is 1.0 mV in the
-channel's offset run.
+baseline had a sigma of 17 mV over 20 mismatch samples (scratch), far
+beyond the 4 mV threshold budget. A slow servo now integrates SHO against a matched divider
+reference onto the second op-amp's reference, and the sigma is 1.0 mV over
+the 50 samples of disc_offset at tt.
 
 1.15 Shaper gain against amplitude and op-amp latch-up
 ------------------------------------------------------
 A high-overdrive second-stage NMOS sat at the edge of triode with SHO at its
-baseline, and the gain was 3.21 at 5 mV against 3.66 at 230 mV. A wide
+baseline, and the gain was 3.21 at 5 mV against 3.66 at 230 mV (scratch). A wide
 low-overdrive device fixed it. A high-overdrive load mirror then cut the
 input pair off at ff_hot and both op-amps latched low, so the mirror went
 back to 24/1.5.
@@ -126,7 +135,7 @@ back to 24/1.5.
 1.16 Comparator window collapse
 -------------------------------
 With the planned cross-coupled ratio of 1.2 the window was only 8.6 mV with
-regular-threshold loads at L 1, because the two sides sit at very different
+regular-threshold loads at L 1 (scratch), because the two sides sit at very different
 drain voltages and the output conductance eats the positive feedback. The
 loads are now low-threshold devices, the ratio is 1.36 and later 1.5, and the
 input pair's bulk is tied to VDD so that it stays saturated at ff_hot.
@@ -134,19 +143,20 @@ input pair's bulk is tied to VDD so that it stays saturated at ff_hot.
 1.17 Comparator slow at small overdrive
 ---------------------------------------
 In the reset state the low output node sat at 0.15 V, held by a
-cross-coupled device in triode, and a 10 mV overdrive needed 9 ns to lift it.
+cross-coupled device in triode, and a 10 mV overdrive needed 9 ns to lift it
+(disc_window at tt).
 Scaling the core or adding a pre-amplifier did not help, because the window
 referred to INP fixes the current available at a given overdrive. Two small
 follower clamps now hold the low node near 0.43 V, and the delay difference
-between 10 mV and 500 mV overdrive is 2.0 ns at ss_cold.
+between 10 mV and 500 mV overdrive is 2.0 ns at ss_cold (disc_window).
 
 1.18 Power testbench too slow
 -----------------------------
 The whole channel with 180 kit cells of synthesised sequencer ran past 30
-minutes for 3 us at a 50 ps step. The sequencer was rewritten with one
+minutes for 3 us at a 50 ps step (the whole run of commit c347ea3). The sequencer was rewritten with one
 down-counter for all states (143 cells), the bench starts at its operating
 point with short FAST and SETTLE counts, and it runs 1.9 us at a 1 ns step,
-about 13 minutes at tt.
+about 13 minutes at tt (power).
 
 1.19 Baseline servo dead after power-down (open)
 ------------------------------------------------
@@ -154,7 +164,30 @@ The shaper's slow servo runs on 5 to 24 nA, and its internal nodes carry
 about 1 pF each, so after power-down they need tens of us to reach their
 operating points while the servo output floats. At ss_cold SHO stayed at
 0.64 to 0.88 V after the wake-up, the comparator stayed high and the channel
-never armed. A short FAST window from the operating point leaves about 10 mV
-of drift at ss_cold, which moves the placed threshold in double_pulse and
-walk. The fix in work is a servo whose internal nodes are driven by
-microamps.
+never armed (wakeup at ss_cold, commit 78f256d). A short FAST window from
+the operating point leaves 1.7 to 2.3 mV of drift at ss_cold, which moves
+the placed threshold in double_pulse and walk (whole run of commit
+3bdcf2a). A servo whose internal nodes run on microamps woke correctly at tt
+but made the shaper five times noisier, so it was not kept (doc/attempts).
+
+1.20 Comparator trim asymmetry
+------------------------------
+Sinking the trim current from one side acted through the cross-coupled gain,
+and the trip point moved +15.4 mV at +15 LSB but -18.7 mV at -15 LSB
+(scratch). Both signs now act on the same side, sinking for one sign and
+sourcing for the other, and disc_window gives +15.5 and -15.4 mV at tt.
+
+1.21 Noise testbench saved no noise
+-----------------------------------
+A `save` of the shaper output placed before the .noise analysis suppressed
+the per-device noise vectors, and the noise bench failed with "no data saved
+for Noise analysis". The save now follows the noise analysis.
+
+1.22 Re-arming testbench rate at ff_hot
+---------------------------------------
+The re-arming sweep sends a 20 fC and a 3 fC pulse every 450 ns. At ff_hot,
+where the reset decay is 2.1 us, this pile-up held the CSA output at its
+limit, and after 11 us no pulse reached SHO, so the last check pulse gave no
+hit (rearm at ff_hot, whole run of commit 3bdcf2a, and a scratch copy with
+waveforms). The sequencer did not hang. The bench's pulses need wider
+spacing or a smaller first pulse, which is still open.

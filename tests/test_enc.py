@@ -75,6 +75,14 @@ def test_garbled_density_fails(tmp_path):
         enc.measure(tmp_path, CHARGE_FC, INJECT_NS * 1e-9)
 
 
+def test_pulse_without_time_fails(tmp_path):
+    write_run(tmp_path)
+    pulse = tmp_path / "noise_pulse.txt"
+    pulse.write_text(pulse.read_text().replace("time v(sho)", "t v(sho)", 1))
+    with pytest.raises(MeasurementError):
+        enc.measure(tmp_path, CHARGE_FC, INJECT_NS * 1e-9)
+
+
 def test_pulse_without_peak_fails(tmp_path):
     write_run(tmp_path, peak_scale=-1.0)
     with pytest.raises(MeasurementError):
