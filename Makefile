@@ -53,7 +53,7 @@ $(BUILD)/synth/arosh_seq.json: $(RTL) flow/synth.ys $(BUILD)/synth/sky130_fd_sc_
 
 $(BUILD)/synth/arosh_seq.spice: $(BUILD)/synth/arosh_seq.json arosh/netlist.py | $(VENV)/.installed
 	$(PYTHON) -m arosh.netlist $< $(KIT_HD)/spice/sky130_fd_sc_hd.spice $@ --top arosh_seq \
-	  --ports "clk rst_n pd disc cfg_fast cfg_settle cfg_lockout cfg_shd fast shift gate"
+	  --ports "clk rst_n pd disc cfg_fast cfg_settle cfg_lockout cfg_shd fast_csa fast_shaper shift gate"
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -21,11 +21,11 @@ XBIAS vdd 0 pd ib_csa ib_shp ib_disc arosh_bias
 * discriminator input stands in as its PMOS reference diode
 XLDISC ib_disc ib_disc vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
 
-XCSA vdd 0 pd ib_csa in out fast fb arosh_csa_core
+XCSA vdd 0 pd ib_csa in out fast fb pz arosh_csa_core
 
 * Signoff loads a cell file only for an instance of the cell itself, so one
 * arosh_csa sits here powered down with its pins grounded.
-XCSA_IDLE vdd 0 vdd idle_ib 0 0 0 arosh_csa
+XCSA_IDLE vdd 0 vdd idle_ib 0 0 0 idle_pz arosh_csa
 
 * detector, 30 pF with 10 Ohm in series, and a 2 ns charge pulse
 RDET  in   det   10
@@ -34,7 +34,7 @@ IQ    det  0     dc 0 pulse(0 {10e-15/2e-9} 100n 0.2n 0.2n 1.8n 1)
 
 * shaper with the discriminator and its wiring as a 1.3 pF load
 Cwire_cso out 0  30f
-XSHP  vdd 0 pd ib_shp out sho fast arosh_shaper
+XSHP  vdd 0 pd ib_shp out pz sho fast baseline arosh_shaper
 CSHO  sho  0     1.3p
 
 * ----------------------------------------------------------------------------

@@ -9,28 +9,34 @@ disc_offset: threshold spread at SHO for a fixed THR, mismatch in bias, shaper a
 
 .options noinit
 
-* THR is one bench voltage for every channel, so the threshold above a
-* channel's own baseline spreads with the comparator offset and with the
-* shaper baseline. INP is the transistor shaper, fed by the transistor bias.
+* THR is set against the channel's BASELINE pin, so the threshold above the
+* shaper's own baseline spreads with the comparator offset, the servo's
+* offset and the pin buffer's offset. INP is the transistor shaper, fed by
+* the transistor bias.
 
 Vdd   vdd 0 {vdd}
 Vlow  low 0 0
 
-* THR ramps down through the upper trip point at 30 mV/us
-Vthr  thr_source 0 pwl(0 0.45 0.2u 0.45 0.3u 0.37 3.3u 0.28)
+* THR ramps down through the upper trip point at 30 mV/us, about the
+* BASELINE pin that the threshold DAC takes as its reference
+Vramp ramp 0 pwl(0 0.1 0.2u 0.1 0.3u 0.02 3.3u -0.07)
+Bthr  thr_source 0 v = v(baseline) + v(ramp)
 Rthr  thr_source thr 1k
+Cload_baseline baseline 0 5p
 
 xdetector anode in arosh_detector
-xch vdd 0 low in thr low low low low low low low low disc hit arosh_channel
+xch vdd 0 low in thr baseline low low low low low low low low low disc hit arosh_channel
 
 .control
-save v(thr) v(xch.disc_raw) v(xch.sho)
+save v(thr) v(xch.disc_raw) v(xch.sho) v(baseline)
 tran 2n 3.3u
 meas tran baseline avg v(xch.sho) from=0.1u to=0.3u
-meas tran thr_fire find v(thr) when v(xch.disc_raw)=0.9 rise=1
+meas tran fire_time when v(xch.disc_raw)=0.9 rise=1
+meas tran thr_fire find v(thr) at=$&fire_time
+meas tran ref_fire find v(baseline) at=$&fire_time
 
-* Upper trip point above this channel's baseline with THR at 0.35 V
-let trip_mv = 1000 * (0.35 - thr_fire)
+* Upper trip point above this channel's baseline with THR at the reference
+let trip_mv = 1000 * (ref_fire - thr_fire)
 let baseline_mv = 1000 * baseline
 echo "baseline_mv = $&baseline_mv"
 echo "trip_mv = $&trip_mv"

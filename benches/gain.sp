@@ -18,7 +18,7 @@ xdetector anode in arosh_detector
 xq anode arosh_charge charge_fc={charge} arrival_ns=100
 
 * FAST, SHIFT and GATE held low, THR above every pulse
-xch vdd 0 low in thr low low low low low low low low disc hit arosh_channel
+xch vdd 0 low in thr baseline low low low low low low low low low disc hit arosh_channel
 
 .control
 save v(xch.sho) v(xch.cso) v(xch.xshaper.o1)

@@ -16,7 +16,7 @@ Vthr  thr 0 1.2
 xdetector anode in arosh_detector
 Ipulse anode 0 dc 0 ac 1 pulse(0 0.5u 100n 0.2n 0.2n 1.8n 1)
 
-xch vdd 0 low in thr low low low low low low low low disc hit arosh_channel
+xch vdd 0 low in thr baseline low low low low low low low low low disc hit arosh_channel
 
 .control
 set sqrnoise

@@ -25,8 +25,9 @@ Vthr   thr_source 0 0.6
 Rthr   thr_source thr 1k
 
 xdetector anode in arosh_detector
-xch vdd 0 pd in thr 0 0 0 0 0 fast shift gate disc hit arosh_channel
+xch vdd 0 pd in thr baseline 0 0 0 0 0 fast_csa fast_shaper shift gate disc hit arosh_channel
 Cwire_hit hit 0 50f
+Cload_baseline baseline 0 5p
 
 * cfg_fast 4, cfg_settle 4, cfg_lockout 10, cfg_shd 1, least significant first.
 * The deck starts at its operating point, so short FAST and SETTLE suffice.
@@ -35,10 +36,11 @@ xseq vdd 0 clk rst_n pd disc
 +    0 0 vdd 0 0 0 0 0 0
 +    0 vdd 0 vdd 0 0
 +    vdd
-+    fast_level shift_level gate_level arosh_seq
-xbuf_fast  fast_level  0 0 vdd vdd fast  sky130_fd_sc_hd__buf_2
-xbuf_shift shift_level 0 0 vdd vdd shift sky130_fd_sc_hd__buf_2
-xbuf_gate  gate_level  0 0 vdd vdd gate  sky130_fd_sc_hd__buf_2
++    fast_csa_level fast_shaper_level shift_level gate_level arosh_seq
+xbuf_fast_csa    fast_csa_level    0 0 vdd vdd fast_csa    sky130_fd_sc_hd__buf_2
+xbuf_fast_shaper fast_shaper_level 0 0 vdd vdd fast_shaper sky130_fd_sc_hd__buf_2
+xbuf_shift       shift_level       0 0 vdd vdd shift       sky130_fd_sc_hd__buf_2
+xbuf_gate        gate_level        0 0 vdd vdd gate        sky130_fd_sc_hd__buf_2
 
 .control
 save v(vdd) i(vdd) v(gate) v(pd)

@@ -6,6 +6,10 @@ rearm: pulses in flight at re-arming and during lockout
 .include cells/arosh_shaper.spice
 .include cells/arosh_channel.spice
 .include benches/detector.spice
+.include benches/clock.spice
+.include benches/sequencer.spice
+.include benches/testbed.spice
+.include benches/threshold.spice
 
 .model arosh_seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/arosh_seq.vvp"]
 .options noinit
@@ -14,7 +18,7 @@ Vdd  vdd 0 {vdd}
 Vpd  pd 0 0
 Vshd shd 0 {vdd}
 
-xthreshold xtb.xch.sho disc thr arosh_threshold vdd={vdd} place_ns=2700
+xthreshold baseline disc thr arosh_threshold vdd={vdd} place_ns=2700
 
 * 20 fC, then a second 20 fC about 60 ns after DISC falls (lockout)
 xa1 anode arosh_charge charge_fc=20 arrival_ns=3200
@@ -60,11 +64,22 @@ xt16 anode arosh_charge charge_fc=3  arrival_ns=11630
 * A last 20 fC pulse must still give a hit
 xlast anode arosh_charge charge_fc=20 arrival_ns=11850
 
-xtb vdd pd thr anode shd hit disc arosh_testbed vdd={vdd} fast_cycles=20 settle_cycles=20
+xtb vdd pd thr baseline anode shd hit disc arosh_testbed vdd={vdd} fast_cycles=20 settle_cycles=20
 
 .control
-save v(hit) v(xtb.xch.disc_raw) v(xtb.shift)
+save v(hit) v(xtb.xch.disc_raw) v(xtb.shift) v(xtb.xch.sho) v(disc) v(baseline)
 tran 1n 12.2u
+
+* Threshold above the armed baseline, placed against the BASELINE pin
+meas tran fire_time when v(disc)=0.9 rise=1 from=0.6u to=2.6u
+meas tran sho_fire find v(xtb.xch.sho) at=$&fire_time
+meas tran ref_fire find v(baseline) at=$&fire_time
+meas tran sho_armed avg v(xtb.xch.sho) from=3.0u to=3.19u
+meas tran ref_armed avg v(baseline) from=3.0u to=3.19u
+let threshold_mv = 12 + 1000 * ((sho_fire - ref_fire) - (sho_armed - ref_armed))
+let sho_drift_mv = 1000 * (sho_armed - sho_fire)
+echo "threshold_mv = $&threshold_mv"
+echo "sho_drift_mv = $&sho_drift_mv"
 
 meas tran disc_fall when v(xtb.xch.disc_raw)=0.9 fall=1 from=3.2u to=3.33u
 let second_after_fall_ns = 1e9 * (3.33e-6 - disc_fall)

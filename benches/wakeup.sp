@@ -6,6 +6,8 @@ wakeup: from a long power-down to armed, IN starting at 0 V and at VDD
 .include cells/arosh_shaper.spice
 .include cells/arosh_channel.spice
 .include benches/detector.spice
+.include benches/clock.spice
+.include benches/sequencer.spice
 
 .model arosh_seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/arosh_seq.vvp"]
 .options noinit
@@ -28,7 +30,7 @@ Rthr   thr_source thr 1k
 
 xclock vdd 0 clk arosh_clock vdd={vdd}
 xor_disc disc_low disc_high 0 0 vdd vdd disc sky130_fd_sc_hd__or2_1
-xseq   vdd 0 clk rst_n pd disc shd fast shift gate arosh_sequencer
+xseq   vdd 0 clk rst_n pd disc shd fast_csa fast_shaper shift gate arosh_sequencer
 +      vdd={vdd} fast_cycles=200 settle_cycles=100 lockout_cycles=10
 
 * 5 fC 200 ns after the expected GATE edge, and again 8 us later
@@ -39,21 +41,21 @@ xq2_low   anode_low  arosh_charge charge_fc=5 arrival_ns=11780
 xq1_high  anode_high arosh_charge charge_fc=5 arrival_ns=3780
 xq2_high  anode_high arosh_charge charge_fc=5 arrival_ns=11780
 
-xlow  vdd 0 pd in_low  thr 0 0 0 0 0 fast shift gate disc_low  hit_low  arosh_channel
-xhigh vdd 0 pd in_high thr 0 0 0 0 0 fast shift gate disc_high hit_high arosh_channel
+xlow  vdd 0 pd in_low  thr baseline_low  0 0 0 0 0 fast_csa fast_shaper shift gate disc_low  hit_low  arosh_channel
+xhigh vdd 0 pd in_high thr baseline_high 0 0 0 0 0 fast_csa fast_shaper shift gate disc_high hit_high arosh_channel
 Cwire_hit_low  hit_low  0 50f
 Cwire_hit_high hit_high 0 50f
 
 .ic v(in_low)=0 v(in_high)={vdd}
 
 .control
-save v(pd) v(gate) v(fast) v(in_low) v(in_high) v(xlow.sho) v(xhigh.sho)
+save v(pd) v(gate) v(fast_csa) v(in_low) v(in_high) v(xlow.sho) v(xhigh.sho)
 +    v(xlow.xcsa.xcore.s1) v(xhigh.xcsa.xcore.s1)
 tran 2n 12u
 
 meas tran pd_release when v(pd)=0.9 fall=1
 meas tran gate_rise when v(gate)=0.9 rise=1
-meas tran fast_open when v(fast)=0.9 fall=1
+meas tran fast_open when v(fast_csa)=0.9 fall=1
 let pulse_after_gate_ns = 1e9 * (3.78e-6 - gate_rise)
 let wake = 1e6 * (gate_rise - pd_release)
 echo "pulse_after_gate_ns = $&pulse_after_gate_ns"

@@ -5,7 +5,7 @@
 * ----------------------------------------------------------------------------
 * Amplifier core, feedback side of the output on its own port
 * ----------------------------------------------------------------------------
-.subckt arosh_csa_core VDD VSS PD IB IN OUT FAST FB
+.subckt arosh_csa_core VDD VSS PD IB IN OUT FAST FB PZ
 
 * control inverters
 XMPDB_P  PDB   PD   VDD VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ logic inverter, min size
@@ -148,6 +148,6 @@ XMOFF11  Y     PD   VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 p
 * ----------------------------------------------------------------------------
 * Charge-sensitive amplifier
 * ----------------------------------------------------------------------------
-.subckt arosh_csa VDD VSS PD IB IN OUT FAST
-XCORE VDD VSS PD IB IN OUT FAST OUT arosh_csa_core
+.subckt arosh_csa VDD VSS PD IB IN OUT FAST PZ
+XCORE VDD VSS PD IB IN OUT FAST OUT PZ arosh_csa_core
 .ends arosh_csa

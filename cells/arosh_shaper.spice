@@ -11,7 +11,7 @@
 * Core with each op-amp output split from its feedback and load network
 * ----------------------------------------------------------------------------
 
-.subckt arosh_shaper_core VDD VSS PD IB IN OUT FAST A1 F1 A2 F2
+.subckt arosh_shaper_core VDD VSS PD IB IN PZ OUT FAST BASELINE A1 F1 A2 F2
 
 * power-down and FAST inverters
 XMpdp  pdb   PD    VDD  VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58   $ logic inverter, min size
@@ -50,12 +50,12 @@ XCsa   vr1   vtap  sky130_fd_pr__cap_mim_m3_1 w=77.5 l=77.5   $ 12 pF, with XCsb
 XCsb   vtap  VSS   sky130_fd_pr__cap_mim_m3_1 w=34.6 l=34.6   $ 2.4 pF, ratio 1:5 to XCsa as the resistors
 
 * stage 1, active CR-RC, real pole
-XCin   IN    n1    sky130_fd_pr__cap_mim_m3_1 w=44.51 l=44.51   $ 4 pF, the CR, a low Rf1 for low noise
-XCf1   n1    F1    sky130_fd_pr__cap_mim_m3_1 w=28.94 l=28.94   $ 1.7 pF, gain Cin/Cf1, the one trim for the shaper gain
-XRf1   n1    F1    VSS  sky130_fd_pr__res_high_po w=2 l=34.98   $ 4.9 kOhm, with Cf1 the real pole
-Cwire_n1 n1  VSS   10f   $ estimated wire load
+XCin   IN    PZ    sky130_fd_pr__cap_mim_m3_1 w=44.51 l=44.51   $ 4 pF, the CR, a low Rf1 for low noise
+XCf1   PZ    F1    sky130_fd_pr__cap_mim_m3_1 w=28.94 l=28.94   $ 1.7 pF, gain Cin/Cf1, the one trim for the shaper gain
+XRf1   PZ    F1    VSS  sky130_fd_pr__res_high_po w=2 l=34.98   $ 4.9 kOhm, with Cf1 the real pole
+Cwire_n1 PZ  VSS   10f   $ estimated wire load
 XCb1   ib1   VDD   sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47   $ 2 pF, filters the op-amp bias gate
-XOp1   VDD   VSS   PD   ib1  vr1  n1  A1  arosh_opamp
+XOp1   VDD   VSS   PD   ib1  vr1  PZ  A1  arosh_opamp
 
 * stage 2, multiple-feedback biquad, complex pair
 XR1    F1    x     VSS  sky130_fd_pr__res_high_po w=4 l=25.04   $ one unit 1.9 kOhm, sets DC gain with R2
@@ -91,6 +91,7 @@ XRa3   va2   va3   VSS  sky130_fd_pr__res_high_po w=2 l=240   $ unit
 XRa4   va3   vbl   VSS  sky130_fd_pr__res_high_po w=2 l=240   $ unit
 XRb    vbl   VSS   VSS  sky130_fd_pr__res_high_po w=2 l=232   $ 35 kOhm, VBL = 0.35 V at 1.8 V
 XCbl   vbl   VSS   sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47   $ 2 pF, divider noise filter
+Rbl    vbl   BASELINE 1k
 
 * sense isolation
 XRsn   OUT   sns   VSS  sky130_fd_pr__res_high_po w=1 l=67   $ 20 kOhm, keeps the servo gates off the op-amp output
@@ -127,6 +128,6 @@ XMt3n  fmid  fastb vcl  VSS  sky130_fd_pr__nfet_01v8  w=1    l=0.15 as=0.29  ad=
 * Shaper with both loops closed
 * ----------------------------------------------------------------------------
 
-.subckt arosh_shaper VDD VSS PD IB IN OUT FAST
-Xcore  VDD VSS PD IB IN OUT FAST o1 o1 OUT OUT arosh_shaper_core
+.subckt arosh_shaper VDD VSS PD IB IN PZ OUT FAST BASELINE
+Xcore  VDD VSS PD IB IN PZ OUT FAST BASELINE o1 o1 OUT OUT arosh_shaper_core
 .ends arosh_shaper

@@ -13,7 +13,8 @@ module arosh_seq (
   input  logic [8:0] cfg_settle,
   input  logic [5:0] cfg_lockout,
   input  logic       cfg_shd,
-  output logic       fast,
+  output logic       fast_csa,
+  output logic       fast_shaper,
   output logic       shift,
   output logic       gate
 );
@@ -22,14 +23,24 @@ module arosh_seq (
   // falling SHIFT has passed the synchroniser before GATE can rise.
   localparam int unsigned RearmCycles = 4;
 
+  // The CSA switch opens this many cycles before the shaper's fast servo
+  // lets go, so that the servo absorbs the step of the reset taking over the
+  // detector's leakage.
+  localparam int unsigned HandoverCycles = 50;
+
+  // A comparator high for this many cycles in FIRED is taken as stuck, and
+  // GATE falls so that HIT cannot stay high.
+  localparam int unsigned FiredCycles = 100;
+
   typedef enum logic [2:0] {
-    SLEEP   = 3'd0,
-    FAST    = 3'd1,
-    SETTLE  = 3'd2,
-    REARM   = 3'd3,
-    ARMED   = 3'd4,
-    FIRED   = 3'd5,
-    LOCKOUT = 3'd6
+    SLEEP    = 3'd0,
+    FAST     = 3'd1,
+    HANDOVER = 3'd7,
+    SETTLE   = 3'd2,
+    REARM    = 3'd3,
+    ARMED    = 3'd4,
+    FIRED    = 3'd5,
+    LOCKOUT  = 3'd6
   } state_t;
 
   state_t     state, state_next;
@@ -87,6 +98,15 @@ module arosh_seq (
 
       FAST: begin
         if (last) begin
+          state_next = HANDOVER;
+          count_next = HandoverCycles[8:0];
+        end else begin
+          count_next = count - 9'd1;
+        end
+      end
+
+      HANDOVER: begin
+        if (last) begin
           state_next = SETTLE;
           count_next = cfg_settle;
         end else begin
@@ -124,8 +144,10 @@ module arosh_seq (
       end
 
       ARMED: begin
-        if (disc_sync)
+        if (disc_sync) begin
           state_next = FIRED;
+          count_next = FiredCycles[8:0];
+        end
       end
 
       FIRED: begin
@@ -133,6 +155,10 @@ module arosh_seq (
           state_next = LOCKOUT;
           count_next = {3'd0, cfg_lockout};
           gate_next  = 1'b0;
+        end else if (last) begin
+          gate_next  = 1'b0;
+        end else begin
+          count_next = count - 9'd1;
         end
       end
 
@@ -155,20 +181,23 @@ module arosh_seq (
   // State and outputs
   always_ff @(posedge clk or posedge clear) begin
     if (clear) begin
-      state  <= SLEEP;
-      count  <= '0;
-      gate   <= 1'b0;
-      missed <= 1'b0;
-      fast   <= 1'b0;
-      shift  <= 1'b1;
+      state       <= SLEEP;
+      count       <= '0;
+      gate        <= 1'b0;
+      missed      <= 1'b0;
+      fast_csa    <= 1'b0;
+      fast_shaper <= 1'b0;
+      shift       <= 1'b1;
     end else begin
-      state  <= state_next;
-      count  <= count_next;
-      gate   <= gate_next;
-      missed <= missed_next;
-      fast   <= (state_next == FAST);
-      shift  <= (state_next == SLEEP || state_next == FAST || state_next == SETTLE)
-                || ((state_next == FIRED || state_next == LOCKOUT) && cfg_shd);
+      state       <= state_next;
+      count       <= count_next;
+      gate        <= gate_next;
+      missed      <= missed_next;
+      fast_csa    <= (state_next == FAST);
+      fast_shaper <= (state_next == FAST || state_next == HANDOVER);
+      shift       <= (state_next == SLEEP || state_next == FAST || state_next == HANDOVER
+                      || state_next == SETTLE)
+                     || ((state_next == FIRED || state_next == LOCKOUT) && cfg_shd);
     end
   end
 

@@ -9,7 +9,7 @@
 // to the most significant bit, so the deck lists clk first and cfg_shd last.
 module arosh_seq_cosim (
   input  logic [28:0] in,
-  output logic [2:0]  out
+  output logic [3:0]  out
 );
 
   arosh_seq sequencer (
@@ -21,7 +21,8 @@ module arosh_seq_cosim (
     .cfg_settle  (in[15:7]),
     .cfg_lockout (in[6:1]),
     .cfg_shd     (in[0]),
-    .fast        (out[2]),
+    .fast_csa    (out[3]),
+    .fast_shaper (out[2]),
     .shift       (out[1]),
     .gate        (out[0])
   );
