@@ -66,24 +66,58 @@ def enc_electrons(noise_rms_v, peak_v, charge_c):
     return noise_rms_v / volts_per_electron
 
 
+# Per-device columns of an ngspice .noise run. A MOSFET's total is
+# onoise.m.PATH.msky130_fd_pr__TYPE and a kit resistor's is the sum of
+# onoise_r.PATH.rbody and onoise_r.PATH.rhead; a plain resistor is
+# onoise_r.PATH. Every other column is a component of one of those totals.
+MOS_TOTAL      = re.compile(r"onoise\.m\.(?P<device>.+)\.m?sky130_fd_pr__\w+")
+MOS_COMPONENT  = re.compile(r"onoise\.m\..+\.(1overf|id|ig[bds]|rb[dps][bds]|r[dgs])")
+RESISTOR       = re.compile(r"onoise_r\.(?P<device>.+?)(?P<part>\.rbody|\.rhead)?")
+RESISTOR_SPLIT = re.compile(r"onoise_r\..+_(thermal|1overf)")
+
+
 def device_shares(columns):
     """Mean square of each noisy device, from ngspice's per-device densities."""
     frequency = columns["frequency"]
     shares = {}
     for name, density in columns.items():
-        match = re.fullmatch(r"onoise[._](?:m\.)?(.+?)(?:\.m?sky130_fd_pr__\w+)?", name)
-        if not match or name == "onoise_spectrum":
+        if name in ("frequency", "onoise_spectrum", "inoise_spectrum"):
             continue
-        device = match.group(1)
-        if re.search(r"(_1overf|_thermal|_shot|\.(1overf|id|ig[bds]|rb\w+|r[dgs]))$", device):
+        if MOS_COMPONENT.fullmatch(name) or RESISTOR_SPLIT.fullmatch(name):
             continue
-        shares[device] = integrate_density(frequency, density)
+        match = MOS_TOTAL.fullmatch(name) or RESISTOR.fullmatch(name)
+        if not match:
+            raise MeasurementError(f"unknown noise column {name}")
+        device = match.group("device")
+        shares[device] = shares.get(device, 0.0) + integrate_density(frequency, density)
     return shares
+
+
+def group_shares(shares, groups):
+    """Mean square of each named group of devices, by instance path prefix."""
+    totals = {}
+    for name, prefix in groups.items():
+        members = [value for device, value in shares.items()
+                   if device == prefix or device.startswith(prefix + ".")]
+        if not members:
+            raise MeasurementError(f"group {name}: no device under {prefix}")
+        totals[name] = sum(members)
+    return totals
 
 
 def label(device):
     """Figure name for a device path such as xchain.xcsa.xm1."""
     return re.sub(r"[^0-9a-z]+", "_", device.lower()).strip("_")
+
+
+def parse_groups(specs):
+    groups = {}
+    for spec in specs:
+        name, separator, prefix = spec.partition("=")
+        if not separator or not name or not prefix:
+            raise MeasurementError(f"group {spec!r} is not NAME=PREFIX")
+        groups[name] = prefix
+    return groups
 
 
 def measure(run_dir, charge_fc, inject_s):
@@ -110,6 +144,8 @@ def main(argv=None):
     parser.add_argument("--run-dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--charge-fc", type=float, default=None)
     parser.add_argument("--inject-ns", type=float, default=None)
+    parser.add_argument("--group", action="append", default=[],
+                        help="NAME=PREFIX, the share of every device under an instance path")
     args = parser.parse_args(argv)
 
     try:
@@ -117,6 +153,7 @@ def main(argv=None):
         charge_fc = args.charge_fc if args.charge_fc is not None else setup["charge_fc"]
         inject_s = (args.inject_ns if args.inject_ns is not None else setup["inject_ns"]) * 1e-9
         enc, total_v2, peak, shares = measure(args.run_dir, charge_fc, inject_s)
+        groups = group_shares(shares, parse_groups(args.group))
     except (MeasurementError, KeyError) as error:
         print(f"enc: {error}", file=sys.stderr)
         return 1
@@ -128,6 +165,8 @@ def main(argv=None):
     ranked = sorted(shares.items(), key=lambda item: -item[1])
     for device, mean_square in ranked[:10]:
         print(f"share_{label(device)}_pct = {100 * mean_square / total_v2:.2f}")
+    for name, mean_square in groups.items():
+        print(f"share_{label(name)}_pct = {100 * mean_square / total_v2:.2f}")
     return 0
 
 

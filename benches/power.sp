@@ -13,11 +13,11 @@ power: armed and idle at 100 MHz, then power-down with the clock stopped
 Vdd    vdd 0 {vdd}
 Vreset rst_n 0 pwl(0 0 20n 0 20.2n {vdd})
 
-* PD rises at 1.3 us, the clock stops 50 ns later while low
-Vpd    pd_source 0 pwl(0 0 1.3u 0 1.301u {vdd})
+* PD rises at 0.6 us, the clock stops 50 ns later while low
+Vpd    pd_source 0 pwl(0 0 0.6u 0 0.601u {vdd})
 Rpd    pd_source pd 1k
 Vclock clock_pulse 0 pulse(0 {vdd} 2n 0.2n 0.2n 4.8n 10n)
-Bclock clock_source 0 v = v(clock_pulse) * (time < 1.35e-6 ? 1 : 0)
+Bclock clock_source 0 v = v(clock_pulse) * (time < 0.65e-6 ? 1 : 0)
 Rclock clock_source clock_in 50
 xclkbuf clock_in 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_4
 
@@ -44,10 +44,10 @@ xbuf_gate        gate_level        0 0 vdd vdd gate        sky130_fd_sc_hd__buf_
 
 .control
 save v(vdd) i(vdd) v(gate) v(pd)
-tran 1n 1.9u
+tran 1n 1.1u
 meas tran gate_rise when v(gate)=0.9 rise=1
-meas tran supply_active avg i(vdd) from=0.25u to=1.25u
-meas tran supply_down avg i(vdd) from=1.7u to=1.9u
+meas tran supply_active avg i(vdd) from=0.25u to=0.55u
+meas tran supply_down avg i(vdd) from=1.0u to=1.1u
 let active_mw = -1000 * supply_active * v(vdd)[0]
 let pd_ua = -1e6 * supply_down
 let gate_ns = gate_rise * 1e9

@@ -18,7 +18,10 @@ Vdd  vdd 0 {vdd}
 Vpd  pd 0 0
 Vshd shd 0 {vdd}
 
+* From 12.3 us THR is held under the baseline for 2 us, and the FIRED
+* time-out must end HIT
 xthreshold baseline disc thr arosh_threshold vdd={vdd} place_ns=2700
++          stuck_start_ns=12300 stuck_end_ns=14300
 
 * 20 fC, then a second 20 fC about 60 ns after DISC falls (lockout)
 xa1 anode arosh_charge charge_fc=20 arrival_ns=3200
@@ -68,7 +71,7 @@ xtb vdd pd thr baseline anode shd hit disc arosh_testbed vdd={vdd} fast_cycles=2
 
 .control
 save v(hit) v(xtb.xch.disc_raw) v(xtb.shift) v(xtb.xch.sho) v(disc) v(baseline)
-tran 1n 12.2u
+tran 1n 14.6u
 
 * Threshold above the armed baseline, placed against the BASELINE pin
 meas tran fire_time when v(disc)=0.9 rise=1 from=0.6u to=2.6u
@@ -85,7 +88,7 @@ meas tran disc_fall when v(xtb.xch.disc_raw)=0.9 fall=1 from=3.2u to=3.33u
 let second_after_fall_ns = 1e9 * (3.33e-6 - disc_fall)
 echo "second_after_fall_ns = $&second_after_fall_ns"
 
-* HIT edges after the threshold is placed
+* HIT edges after the threshold is placed, up to the stuck comparator
 linearize v(hit)
 let high = v(hit) gt 0.9
 let edges = 0
@@ -93,7 +96,9 @@ let k = 1
 while k < length(high)
   if high[k] > high[k-1]
     if time[k] > 3.1e-6
-      let edges = edges + 1
+      if time[k] < 12.3e-6
+        let edges = edges + 1
+      end
     end
   end
   let k = k + 1
@@ -119,5 +124,11 @@ let final_hits = last_hit gt 0.9
 echo "hit_edges = $edges"
 echo "hit_lag_ns = $&hit_lag"
 echo "final_hits = $&final_hits"
+
+* HIT held by a stuck comparator
+meas tran stuck_rise when v(hit)=0.9 rise=1 from=12.3u
+meas tran stuck_fall when v(hit)=0.9 fall=1 from=12.3u
+let stuck_hit_ns = 1e9 * (stuck_fall - stuck_rise)
+echo "stuck_hit_ns = $&stuck_hit_ns"
 .endc
 .end

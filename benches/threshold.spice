@@ -9,10 +9,12 @@
 * over the shaper's baseline. THR follows the BASELINE pin, as the threshold
 * DAC of the chip does. The d_cosim sequencer allows one analysis a run, so
 * the placement is done inside the transient rather than by a second run.
+* Between STUCK_START and STUCK_END THR is pulled 100 mV under the baseline,
+* which holds the comparator high as a stuck one would.
 .subckt arosh_threshold REF DISC THR
 + params: vdd=1.8 down_start_ns=600 down_end_ns=2600
 +         up_end_ns=3600 top_mv=10 bottom_mv=-50 return_mv=50
-+         place_ns=2700 above_mv=12
++         place_ns=2700 above_mv=12 stuck_start_ns=1e9 stuck_end_ns=1e9
 
 .model arosh_bench_switch sw(vt=0.5 vh=0.1 ron=10 roff=1e12)
 .model arosh_bench_logic adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p)
@@ -32,5 +34,6 @@ Shold offset held tracking 0 arosh_bench_switch
 Cheld held 0 10p
 
 Bthreshold source 0 v = v(REF) + (time < place_ns*1e-9 ? v(offset) : v(held) + above_mv*1e-3)
++                       - (time > stuck_start_ns*1e-9 && time < stuck_end_ns*1e-9 ? 0.1 : 0)
 Rthreshold source THR 1k
 .ends arosh_threshold

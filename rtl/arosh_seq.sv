@@ -23,11 +23,6 @@ module arosh_seq (
   // falling SHIFT has passed the synchroniser before GATE can rise.
   localparam int unsigned RearmCycles = 4;
 
-  // The CSA switch opens this many cycles before the shaper's fast servo
-  // lets go, so that the servo absorbs the step of the reset taking over the
-  // detector's leakage.
-  localparam int unsigned HandoverCycles = 50;
-
   // A comparator high for this many cycles in FIRED is taken as stuck, and
   // GATE falls so that HIT cannot stay high.
   localparam int unsigned FiredCycles = 100;
@@ -96,10 +91,13 @@ module arosh_seq (
         gate_next  = 1'b0;
       end
 
+      // The shaper's fast servo stays on for a quarter of cfg_fast after the
+      // CSA switch opens, so that it absorbs the step of the reset taking
+      // over the detector's leakage.
       FAST: begin
         if (last) begin
           state_next = HANDOVER;
-          count_next = HandoverCycles[8:0];
+          count_next = {2'd0, cfg_fast[8:2]};
         end else begin
           count_next = count - 9'd1;
         end

@@ -101,3 +101,74 @@ def test_main_prints_estimate(tmp_path, capsys):
     assert "estimate from .noise" in out
     printed = float(out.split("enc_e = ")[1].split()[0])
     assert printed == pytest.approx(known_enc(), rel=0.05)
+
+
+def add_columns(folder, columns):
+    """Appends per-device density columns, each a multiple of the total."""
+    path = folder / "noise_density.txt"
+    lines = path.read_text().splitlines()
+    header = lines[0] + " " + " ".join(columns)
+    rows = []
+    for line in lines[1:]:
+        fields = line.split()
+        total = float(fields[1])
+        rows.append(line + " " + " ".join(f"{total * scale:.8e}" for scale in columns.values()))
+    path.write_text("\n".join([header] + rows) + "\n")
+
+
+def test_kit_resistor_body_and_head_are_one_share(tmp_path):
+    write_run(tmp_path)
+    add_columns(tmp_path, {
+        "onoise_r.xcsa.xrs1.rbody": 0.25,
+        "onoise_r.xcsa.xrs1.rbody_thermal": 0.2,
+        "onoise_r.xcsa.xrs1.rbody_1overf": 0.05,
+        "onoise_r.xcsa.xrs1.rhead": 0.05,
+        "onoise_r.xcsa.xrs1.rhead_thermal": 0.05,
+        "onoise_r.xcsa.xrs1.rhead_1overf": 0.0,
+        "onoise_r.xcsa.rplain": 0.1,
+        "onoise.m.xcsa.xm1.msky130_fd_pr__pfet_01v8.1overf": 0.3,
+        "onoise.m.xcsa.xm1.msky130_fd_pr__pfet_01v8.rbdb": 0.01,
+    })
+    _, total_v2, _, shares = enc.measure(tmp_path, CHARGE_FC, INJECT_NS * 1e-9)
+    assert set(shares) == {"xcsa.xm1", "xcsa.xrs1", "xcsa.rplain"}
+    assert shares["xcsa.xrs1"] == pytest.approx(0.30 * total_v2, rel=1e-6)
+    assert shares["xcsa.rplain"] == pytest.approx(0.10 * total_v2, rel=1e-6)
+
+
+def test_group_share_sums_its_devices(tmp_path):
+    write_run(tmp_path)
+    add_columns(tmp_path, {
+        "onoise.m.xsh.xservo.xma.msky130_fd_pr__pfet_01v8": 0.2,
+        "onoise_r.xsh.xservo.xr1.rbody": 0.1,
+        "onoise.m.xsh.xservoless.xmb.msky130_fd_pr__pfet_01v8": 0.4,
+    })
+    _, total_v2, _, shares = enc.measure(tmp_path, CHARGE_FC, INJECT_NS * 1e-9)
+    groups = enc.group_shares(shares, {"servo": "xsh.xservo", "csa": "xcsa"})
+    assert groups["servo"] == pytest.approx(0.3 * total_v2, rel=1e-6)
+    assert groups["csa"] == pytest.approx(total_v2, rel=1e-6)
+
+
+def test_empty_group_fails(tmp_path):
+    write_run(tmp_path)
+    _, _, _, shares = enc.measure(tmp_path, CHARGE_FC, INJECT_NS * 1e-9)
+    with pytest.raises(MeasurementError):
+        enc.group_shares(shares, {"servo": "xsh.xservo"})
+
+
+def test_unknown_noise_column_fails(tmp_path):
+    write_run(tmp_path)
+    add_columns(tmp_path, {"onoise.q.xbjt.q1": 0.1})
+    with pytest.raises(MeasurementError):
+        enc.measure(tmp_path, CHARGE_FC, INJECT_NS * 1e-9)
+
+
+def test_main_prints_group_share(tmp_path, capsys):
+    write_run(tmp_path)
+    assert enc.main(["--run-dir", str(tmp_path), "--group", "csa=xcsa"]) == 0
+    out = capsys.readouterr().out
+    assert float(out.split("share_csa_pct = ")[1].split()[0]) == pytest.approx(100, rel=1e-3)
+
+
+def test_main_rejects_garbled_group(tmp_path, capsys):
+    write_run(tmp_path)
+    assert enc.main(["--run-dir", str(tmp_path), "--group", "csa"]) == 1
