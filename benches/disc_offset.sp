@@ -30,14 +30,14 @@ xch vdd 0 low in thr baseline low low low low low low low low low disc hit arosh
 .control
 save v(thr) v(xch.disc_raw) v(xch.sho) v(baseline)
 tran 2n 3.3u
-meas tran baseline avg v(xch.sho) from=0.1u to=0.3u
+meas tran sho_rest avg v(xch.sho) from=0.1u to=0.3u
 meas tran fire_time when v(xch.disc_raw)=0.9 rise=1
 meas tran thr_fire find v(thr) at=$&fire_time
 meas tran ref_fire find v(baseline) at=$&fire_time
 
 * Upper trip point above this channel's baseline with THR at the reference
 let trip_mv = 1000 * (ref_fire - thr_fire)
-let baseline_mv = 1000 * baseline
+let baseline_mv = 1000 * sho_rest
 echo "baseline_mv = $&baseline_mv"
 echo "trip_mv = $&trip_mv"
 .endc
