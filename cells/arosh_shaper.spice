@@ -20,22 +20,25 @@ XMfsp  fastb FAST  VDD  VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15 as=0.29  ad=
 XMfsn  fastb FAST  VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 as=0.145 ad=0.145 ps=1.58  pd=1.58   $ logic inverter, min size
 XMoffp IB    pdb   VDD  VDD  sky130_fd_pr__pfet_01v8  w=2    l=0.15 as=0.58  ad=0.58  ps=4.58  pd=4.58   $ pulls PMOS bias gate to VDD
 XMoffn nb    PD    VSS  VSS  sky130_fd_pr__nfet_01v8  w=1    l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58   $ pulls NMOS bias gate to VSS
-XMoffs bsp   pdb   VDD  VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58   $ pulls slow-servo bias gate to VDD
 
 * local mirror
 XMpb   IB    IB    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=16 l=8 nf=2 as=3.5 ad=2.3 ps=23 pd=16.6   $ large area, 10 uA diode
-XMpr   vr1   IB    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=16 l=8 nf=2 as=3.5 ad=2.3 ps=23 pd=16.6   $ matched to XMpb, feeds the reference string
 XMpn   nb    IB    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=16 l=8 nf=2 as=3.5 ad=2.3 ps=23 pd=16.6   $ same unit as XMpb
 XMnb   nb    nb    VSS  VSS  sky130_fd_pr__nfet_01v8  w=4    l=2    as=1.16  ad=1.16  ps=8.58  pd=8.58   $ 10 uA diode
 XMn1   ib1   nb    VSS  VSS  sky130_fd_pr__nfet_01v8  w=4 l=2  as=1.16  ad=1.16  ps=8.58  pd=8.58   $ 10 uA into stage-1 op-amp IB
 XMn2   ib2   nb    VSS  VSS  sky130_fd_pr__nfet_01v8  w=4 l=2  as=1.16  ad=1.16  ps=8.58  pd=8.58   $ 10 uA into stage-2 op-amp IB
 
 * reference string
-* The string current noise reaches SHO at DC gain 5 through vr1 and at gain 6
-* through vr2. The integrator sits on vtap at 5/6 of vr1, with the divider
-* compensated by capacitors, so the two paths cancel.
-XRs0   vr1   vcl   VSS  sky130_fd_pr__res_high_po w=2 l=38.1   $ unit 6.4 kOhm, vr1 = 0.77 V
-XRs1   vcl   vtap  VSS  sky130_fd_pr__res_high_po w=2 l=38.1   $ unit, vcl = 11/12 vr1 clamps the idle switch
+* The string is a VDD divider, so vr1 holds its ratio over process and
+* temperature. Supply and string current noise reach SHO at DC gain 5
+* through vr1 and at gain 6 through vr2. The integrator sits on vtap at 5/6
+* of vr1, with the divider compensated by capacitors, so the two paths cancel.
+XMvr   vtop  PD    VDD  VDD  sky130_fd_pr__pfet_01v8  w=8    l=0.5  as=2.32  ad=2.32  ps=16.6  pd=16.6   $ PD switch, Ron under 0.2% of the divider
+XRt1   vtop  vt1   VSS  sky130_fd_pr__res_high_po w=2 l=216   $ 36.3 kOhm, three in series set vr1 = 0.414 VDD
+XRt2   vt1   vt2   VSS  sky130_fd_pr__res_high_po w=2 l=216   $ as XRt1
+XRt3   vt2   vr1   VSS  sky130_fd_pr__res_high_po w=2 l=216   $ as XRt1
+XRs0   vr1   vcl   VSS  sky130_fd_pr__res_high_po w=2 l=38.1   $ unit 6.4 kOhm, vr1 = 0.75 V at 1.8 V
+XRs1   vcl   vtap  VSS  sky130_fd_pr__res_high_po w=2 l=38.1   $ unit, vcl = 11/12 vr1 holds the idle switch
 XRs2   vtap  s2    VSS  sky130_fd_pr__res_high_po w=2 l=38.1   $ unit, vtap = 10/12 vr1
 XRs3   s2    s3    VSS  sky130_fd_pr__res_high_po w=2 l=38.1   $ unit, string current sets the taps
 XRs4   s3    s4    VSS  sky130_fd_pr__res_high_po w=2 l=38.1   $ unit, string current sets the taps
@@ -74,16 +77,14 @@ XOp2   VDD   VSS   PD   ib2  vr2  n2  A2  arosh_opamp
 Cwire_out OUT VSS  20f   $ estimated wire load to the discriminator
 
 * ----------------------------------------------------------------------------
-* Baseline servo
+* Baseline reference and pin buffer
 * ----------------------------------------------------------------------------
 
-* The servo integrates SHO - VBL into vr2, the reference of the second op-amp,
-* so the baseline is VBL plus the servo offset. Its weak-inversion pair limits
-* the charge a large pulse can move. A second, faster amplifier joins through
-* a T-switch while FAST is high. Its middle node is held at vcl when open, so
-* the switch leaks little into the 0.34 uS integrator.
+* The servo holds SHO at the BASELINE pin itself, which the threshold DAC
+* also takes as its reference, so the buffer's offset and its drift with VDD
+* cancel in the threshold.
 
-* baseline reference, a VDD divider of matched long units
+* VDD divider of matched long units
 XMvd   vdt   PD    VDD  VDD  sky130_fd_pr__pfet_01v8  w=8    l=0.5  as=2.32  ad=2.32  ps=16.6  pd=16.6   $ PD switch, Ron under 0.2% of the divider
 XRa1   vdt   va1   VSS  sky130_fd_pr__res_high_po w=2 l=240   $ unit 36 kOhm, long for matching
 XRa2   va1   va2   VSS  sky130_fd_pr__res_high_po w=2 l=240   $ unit
@@ -91,36 +92,115 @@ XRa3   va2   va3   VSS  sky130_fd_pr__res_high_po w=2 l=240   $ unit
 XRa4   va3   vbl   VSS  sky130_fd_pr__res_high_po w=2 l=240   $ unit
 XRb    vbl   VSS   VSS  sky130_fd_pr__res_high_po w=2 l=232   $ 35 kOhm, VBL = 0.35 V at 1.8 V
 XCbl   vbl   VSS   sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47   $ 2 pF, divider noise filter
-Rbl    vbl   BASELINE 1k
+
+* buffer, a mirrored transconductor in unity feedback with 4 uA outputs
+XMbt   btail IB    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=3.2 l=8 as=0.928 ad=0.928 ps=6.98 pd=6.98   $ 2 uA tail
+XMba   bna   vbl      btail VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 as=5.8 ad=2.9 ps=41.2 pd=20.6   $ low Vt for the 0.35 V input
+XMbb   bnb   BASELINE btail VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 as=5.8 ad=2.9 ps=41.2 pd=20.6   $ matched to XMba
+XMbc   bna   bna   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=3 l=2 as=0.87 ad=0.87 ps=6.58 pd=6.58   $ 1 uA diode
+XMbm   bpm   bnb   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=3 l=2 as=0.87 ad=0.87 ps=6.58 pd=6.58   $ folds the pin side to PMOS
+XMbp   bpm   bpm   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=3 l=2 as=0.87 ad=0.87 ps=6.58 pd=6.58   $ 1 uA diode
+XMbq   BASELINE bpm VDD VDD  sky130_fd_pr__pfet_01v8_lvt w=12 l=2 nf=4 as=1.3 ad=0.87 ps=10.7 pd=7.16   $ 4 uA source, four units
+XMbd   bnb   bnb   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=3 l=2 as=0.87 ad=0.87 ps=6.58 pd=6.58   $ 1 uA diode
+XMbe   BASELINE bna VSS VSS  sky130_fd_pr__nfet_01v8_lvt w=12 l=2 nf=4 as=1.3 ad=0.87 ps=10.7 pd=7.16   $ 4 uA sink, four units
+XCbo   BASELINE VSS  sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47   $ 2 pF, dominant pole without an external load
+XMboffa bna  PD    VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ load gates off in power-down
+XMboffb bnb  PD    VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ as XMboffa
+XMboffp bpm  pdb   VDD  VDD  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ PMOS load gate off in power-down
+XMboffo BASELINE PD VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ starts the pin from VSS, 0.35 V up at 4 uA
+
+* ----------------------------------------------------------------------------
+* Baseline servo
+* ----------------------------------------------------------------------------
+
+* The servo integrates SHO - BASELINE into vr2, the reference of the second
+* op-amp. The slow amplifier runs its internal nodes at microamps, so they
+* reach their operating points within the FAST window, and divides its output
+* currents by 20 for a gm of about 1 uS. A faster amplifier joins through a
+* T-switch while FAST is high.
 
 * sense isolation
 XRsn   OUT   sns   VSS  sky130_fd_pr__res_high_po w=1 l=67   $ 20 kOhm, keeps the servo gates off the op-amp output
 
-* slow servo amplifier
-XMbs1  bsp   nb    VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.5  l=20   as=0.145 ad=0.145 ps=1.58  pd=1.58   $ 1/80 of nb, about 125 nA
-XMbs2  bsp   bsp   VDD  VDD  sky130_fd_pr__pfet_01v8  w=4    l=4    as=1.16  ad=1.16  ps=8.58  pd=8.58   $ 125 nA diode
-XMst   stail bsp   VDD  VDD  sky130_fd_pr__pfet_01v8  w=1    l=20 as=0.29  ad=0.29  ps=2.58  pd=2.58   $ about 40 nA tail, servo gm 0.34 uS
-XMsa   sdm   vbl   stail stail sky130_fd_pr__pfet_01v8 w=5 l=20 as=1.45 ad=1.45 ps=10.6 pd=10.6   $ weak inversion, area for 0.5 mV offset
-XMsb   vr2   sns   stail stail sky130_fd_pr__pfet_01v8 w=5 l=20 as=1.45 ad=1.45 ps=10.6 pd=10.6   $ matched to XMsa
-XMsc   sdm   sdm   VSS  VSS  sky130_fd_pr__nfet_01v8  w=5 l=20 as=1.45 ad=1.45 ps=10.6 pd=10.6   $ area for offset, weak inversion
-XMsd   vr2   sdm   VSS  VSS  sky130_fd_pr__nfet_01v8  w=5 l=20 as=1.45 ad=1.45 ps=10.6 pd=10.6   $ matched to XMsc
-XCint  vr2   vtap   sky130_fd_pr__cap_mim_m3_1 w=89 l=89   $ 16 pF, servo time constant about 8 us
+* slow amplifier, input pair
+XMst   stail IB    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=6.4 l=8 as=1.86 ad=1.86 ps=13.4 pd=13.4   $ 4 uA tail
+XMsa   sbn   BASELINE stail VDD   sky130_fd_pr__pfet_01v8_lvt w=60 l=5 nf=4 as=13 ad=8.7 ps=91.7 pd=61.2   $ low Vt for 0.35 V, 300 um2 for offset
+XMsb   san   sns      stail VDD   sky130_fd_pr__pfet_01v8_lvt w=60 l=5 nf=4 as=13 ad=8.7 ps=91.7 pd=61.2   $ matched to XMsa
 
-* fast servo amplifier
-XMft   ftl   IB    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=32 l=8 nf=4 as=6.96 ad=6.96 ps=49.7 pd=49.7   $ two units, 20 uA while FAST
+* slow amplifier, NMOS loads, unit 1.5/10 low Vt
+XMsc   san   san   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=6 l=10 nf=4 as=1.3 ad=0.87 ps=10.7 pd=7.16   $ 1 uA diode, four units
+XMsm   skm   san   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=6 l=10 nf=4 as=1.3 ad=0.87 ps=10.7 pd=7.16   $ folds the sense side to PMOS
+XMsk   spm   stail skm  VSS  sky130_fd_pr__nfet_01v8_lvt w=6 l=2  nf=2 as=1.74 ad=0.87 ps=13.2 pd=6.58   $ cascode, holds XMsm's drain near san
+XMsd   sbn   sbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=6 l=10 nf=4 as=1.3 ad=0.87 ps=10.7 pd=7.16   $ 1 uA diode, four units
+
+* slow amplifier, PMOS load, unit 1.5/10 low Vt
+XMsp   spm   spm   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=6 l=10 nf=4 as=1.3 ad=0.87 ps=10.7 pd=7.16   $ 1 uA diode, four units
+
+* Output fingers are five units in series against four in parallel, a
+* ratio of 20 at the loads' current density.
+XMsq1  so    spm   sq1  VDD  sky130_fd_pr__pfet_01v8_lvt  w=1.5 l=10 as=0.435 ad=0.435 ps=3.58 pd=3.58   $ 50 nA source finger, unit
+XMsq2  sq1   spm   sq2  VDD  sky130_fd_pr__pfet_01v8_lvt  w=1.5 l=10 as=0.435 ad=0.435 ps=3.58 pd=3.58   $ unit
+XMsq3  sq2   spm   sq3  VDD  sky130_fd_pr__pfet_01v8_lvt  w=1.5 l=10 as=0.435 ad=0.435 ps=3.58 pd=3.58   $ unit
+XMsq4  sq3   spm   sq4  VDD  sky130_fd_pr__pfet_01v8_lvt  w=1.5 l=10 as=0.435 ad=0.435 ps=3.58 pd=3.58   $ unit
+XMsq5  sq4   spm   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=1.5 l=10 as=0.435 ad=0.435 ps=3.58 pd=3.58   $ unit
+XMse1  so    sbn   se1  VSS  sky130_fd_pr__nfet_01v8_lvt w=1.5 l=10 as=0.435 ad=0.435 ps=3.58 pd=3.58   $ 50 nA sink finger, unit
+XMse2  se1   sbn   se2  VSS  sky130_fd_pr__nfet_01v8_lvt w=1.5 l=10 as=0.435 ad=0.435 ps=3.58 pd=3.58   $ unit
+XMse3  se2   sbn   se3  VSS  sky130_fd_pr__nfet_01v8_lvt w=1.5 l=10 as=0.435 ad=0.435 ps=3.58 pd=3.58   $ unit
+XMse4  se3   sbn   se4  VSS  sky130_fd_pr__nfet_01v8_lvt w=1.5 l=10 as=0.435 ad=0.435 ps=3.58 pd=3.58   $ unit
+XMse5  se4   sbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=1.5 l=10 as=0.435 ad=0.435 ps=3.58 pd=3.58   $ unit
+
+* slow amplifier, power-down
+XMsoffa san  PD    VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ pulls the load gates to VSS
+XMsoffb sbn  PD    VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ as XMsoffa
+XMsoffp spm  pdb   VDD  VDD  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ pulls the PMOS load gate to VDD
+
+* integrator
+XCint  vr2   vtap  sky130_fd_pr__cap_mim_m3_1 w=89 l=89   $ 16 pF, slow loop time constant about 3 us
+XMpv   vr2   PD    vtap VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ starts vr2 with vtap after power-down
+
+* Hand-over. The finger output so feeds vr2 through XRso, so the drop across
+* it is the slow amplifier's output current. The fast amplifier takes so -
+* vr2 as a second input and settles near the point where that current is
+* zero, which cuts the step at FAST fall from the difference of the two
+* offsets to a third of it. A resistor rather than a switch keeps so bounded
+* while the channel wakes and puts no switch charge on the integrator.
+XRso   so    vr2   VSS  sky130_fd_pr__res_high_po w=0.35 l=1076   $ 1.07 MOhm, 1 mV per nA of slow output current
+
+* fast amplifier, main pair 10 uA while FAST
+XMft   ftl   IB    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=16 l=8 nf=2 as=4.64 ad=2.32 ps=33.2 pd=16.6   $ one unit, 10 uA
 XMfsw  ftail fastb ftl  VDD  sky130_fd_pr__pfet_01v8  w=4    l=0.15 as=1.16  ad=1.16  ps=8.58  pd=8.58   $ tail switch
-XMfa   fdm   vbl   ftail ftail sky130_fd_pr__pfet_01v8 w=20 l=4 nf=2 as=5.8 ad=5.8 ps=41.2 pd=41.2   $ gm about 100 uS, area for 0.6 mV offset
-XMfb   fout  sns   ftail ftail sky130_fd_pr__pfet_01v8 w=20 l=4 nf=2 as=5.8 ad=5.8 ps=41.2 pd=41.2   $ matched to XMfa
-XMfc   fdm   fdm   VSS  VSS  sky130_fd_pr__nfet_01v8  w=8 l=8 as=2.32 ad=2.32 ps=16.6 pd=16.6   $ area for offset
-XMfd   fout  fdm   VSS  VSS  sky130_fd_pr__nfet_01v8  w=8 l=8 as=2.32 ad=2.32 ps=16.6 pd=16.6   $ matched to XMfc
-XMfoff fdm   fastb VSS  VSS  sky130_fd_pr__nfet_01v8  w=1    l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58   $ turns the mirror off with FAST low
+XMfa   fbn   BASELINE fsa VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 as=8.7 ad=5.8 ps=61.7 pd=41.2   $ low Vt for the 0.35 V input
+XMfb   fan   sns      fsb VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 as=8.7 ad=5.8 ps=61.7 pd=41.2   $ matched to XMfa
+XRfa   ftail fsa   VSS  sky130_fd_pr__res_high_po w=1 l=100   $ 30 kOhm, degeneration cuts gm to about 25 uS
+XRfb   ftail fsb   VSS  sky130_fd_pr__res_high_po w=1 l=100   $ as XRfa
 
-* T-switch into the integrator
+* fast amplifier, correction pair, biased at all times so that its gate
+* charge does not move so or vr2 at the hand-over
+XMxt   xtail IB    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=3.2 l=8 as=0.928 ad=0.928 ps=6.98 pd=6.98   $ 2 uA tail
+XMfx   fbn   so    xtail VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 as=5.8 ad=2.9 ps=41.2 pd=20.6   $ gm about 20 uS
+XMfy   fan   vr2   xtail VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 as=5.8 ad=2.9 ps=41.2 pd=20.6   $ matched to XMfx
+
+* fast amplifier, loads and outputs
+XMfc   fan   fan   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=6 l=2 nf=2 as=1.74 ad=0.87 ps=13.2 pd=6.58   $ 6 uA diode
+XMfm   fkm   fan   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=6 l=2 nf=2 as=1.74 ad=0.87 ps=13.2 pd=6.58   $ folds the sense side to PMOS
+XMfk   fpm   ftail fkm  VSS  sky130_fd_pr__nfet_01v8_lvt w=30 l=2 nf=2 as=8.7 ad=4.35 ps=61.2 pd=30.6   $ cascode, holds XMfm's drain near fan
+XMfd   fbn   fbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=6 l=2 nf=2 as=1.74 ad=0.87 ps=13.2 pd=6.58   $ 6 uA diode
+XMfe   fout  fbn   fse  VSS  sky130_fd_pr__nfet_01v8_lvt w=6 l=2 nf=2 as=1.74 ad=0.87 ps=13.2 pd=6.58   $ sink output
+XMfes  fse   FAST  VSS  VSS  sky130_fd_pr__nfet_01v8  w=4    l=0.15 as=1.16  ad=1.16  ps=8.58  pd=8.58   $ output off with FAST low
+XMfp   fpm   fpm   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=6 l=2 nf=2 as=1.74 ad=0.87 ps=13.2 pd=6.58   $ 6 uA diode
+XMfq   fout  fpm   fsq  VDD  sky130_fd_pr__pfet_01v8_lvt w=6 l=2 nf=2 as=1.74 ad=0.87 ps=13.2 pd=6.58   $ source output
+XMfqs  fsq   fastb VDD  VDD  sky130_fd_pr__pfet_01v8  w=8    l=0.15 as=2.32  ad=2.32  ps=16.6  pd=16.6   $ output off with FAST low
+XMfoffa fan  PD    VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ load gates off in power-down
+XMfoffb fbn  PD    VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ as XMfoffa
+XMfoffp fpm  pdb   VDD  VDD  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ PMOS load gate off in power-down
+
+* T-switch into the integrator, middle node held at vcl while open
 XMt1n  fout  FAST  fmid VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 as=0.58  ad=0.58  ps=4.58  pd=4.58   $ switch, min L
 XMt1p  fout  fastb fmid VDD  sky130_fd_pr__pfet_01v8  w=2    l=0.15 as=0.58  ad=0.58  ps=4.58  pd=4.58   $ switch, min L
 XMt2n  fmid  FAST  vr2  VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ small, little charge on the integrator
 XMt2p  fmid  fastb vr2  VDD  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ small, little charge on the integrator
 XMt3n  fmid  fastb vcl  VSS  sky130_fd_pr__nfet_01v8  w=1    l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58   $ holds the middle node near vr2
+XMt4n  fout  fastb vcl  VSS  sky130_fd_pr__nfet_01v8  w=1    l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58   $ holds the idle output near vr2
 
 .ends arosh_shaper_core
 
