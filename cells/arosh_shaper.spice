@@ -116,7 +116,7 @@ XMboffo BASELINE PD VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 as=0.122 ad
 * The servo integrates SHO - BASELINE into vr2, the reference of the second
 * op-amp. The slow amplifier runs its internal nodes at microamps, so they
 * reach their operating points within the FAST window, and divides its output
-* currents by 20 for a gm of about 1 uS. A faster amplifier joins through a
+* currents by 20 for a gm of about 2 uS. A faster amplifier joins through a
 * T-switch while FAST is high.
 
 * sense isolation
@@ -124,26 +124,26 @@ XRsn   OUT   sns   VSS  sky130_fd_pr__res_high_po w=1 l=67   $ 20 kOhm, keeps th
 
 * slow amplifier, input pair
 XMst   stail IB    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=6.4 l=8 as=1.86 ad=1.86 ps=13.4 pd=13.4   $ 4 uA tail
-XMsa   sbn   BASELINE stail VDD   sky130_fd_pr__pfet_01v8_lvt w=60 l=5 nf=4 as=13 ad=8.7 ps=91.7 pd=61.2   $ low Vt for 0.35 V, 300 um2 for offset
-XMsb   san   sns      stail VDD   sky130_fd_pr__pfet_01v8_lvt w=60 l=5 nf=4 as=13 ad=8.7 ps=91.7 pd=61.2   $ matched to XMsa
+XMsa   sbn   BASELINE stail VDD  sky130_fd_pr__pfet_01v8_lvt w=60 l=5 nf=4 as=13 ad=8.7 ps=91.7 pd=61.2   $ low Vt for 0.35 V, 300 um2 for offset
+XMsb   san   sns      stail VDD  sky130_fd_pr__pfet_01v8_lvt w=60 l=5 nf=4 as=13 ad=8.7 ps=91.7 pd=61.2   $ matched to XMsa
 
 * slow amplifier, NMOS loads, unit 1.5/10 low Vt
-XMsc   san   san   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=6 l=10 nf=4 as=1.3 ad=0.87 ps=10.7 pd=7.16   $ 1 uA diode, four units
+XMsc   san   san   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=6 l=10 nf=4 as=1.3 ad=0.87 ps=10.7 pd=7.16   $ 2 uA diode, four units
 XMsm   skm   san   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=6 l=10 nf=4 as=1.3 ad=0.87 ps=10.7 pd=7.16   $ folds the sense side to PMOS
 XMsk   spm   stail skm  VSS  sky130_fd_pr__nfet_01v8_lvt w=6 l=2  nf=2 as=1.74 ad=0.87 ps=13.2 pd=6.58   $ cascode, holds XMsm's drain near san
-XMsd   sbn   sbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=6 l=10 nf=4 as=1.3 ad=0.87 ps=10.7 pd=7.16   $ 1 uA diode, four units
+XMsd   sbn   sbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=6 l=10 nf=4 as=1.3 ad=0.87 ps=10.7 pd=7.16   $ 2 uA diode, four units
 
 * slow amplifier, PMOS load, unit 1.5/10 low Vt
-XMsp   spm   spm   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=6 l=10 nf=4 as=1.3 ad=0.87 ps=10.7 pd=7.16   $ 1 uA diode, four units
+XMsp   spm   spm   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=6 l=10 nf=4 as=1.3 ad=0.87 ps=10.7 pd=7.16   $ 2 uA diode, four units
 
 * Output fingers are five units in series against four in parallel, a
 * ratio of 20 at the loads' current density.
-XMsq1  so    spm   sq1  VDD  sky130_fd_pr__pfet_01v8_lvt  w=1.5 l=10 as=0.435 ad=0.435 ps=3.58 pd=3.58   $ 50 nA source finger, unit
+XMsq1  so    spm   sq1  VDD  sky130_fd_pr__pfet_01v8_lvt  w=1.5 l=10 as=0.435 ad=0.435 ps=3.58 pd=3.58   $ 100 nA source finger, unit
 XMsq2  sq1   spm   sq2  VDD  sky130_fd_pr__pfet_01v8_lvt  w=1.5 l=10 as=0.435 ad=0.435 ps=3.58 pd=3.58   $ unit
 XMsq3  sq2   spm   sq3  VDD  sky130_fd_pr__pfet_01v8_lvt  w=1.5 l=10 as=0.435 ad=0.435 ps=3.58 pd=3.58   $ unit
 XMsq4  sq3   spm   sq4  VDD  sky130_fd_pr__pfet_01v8_lvt  w=1.5 l=10 as=0.435 ad=0.435 ps=3.58 pd=3.58   $ unit
 XMsq5  sq4   spm   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=1.5 l=10 as=0.435 ad=0.435 ps=3.58 pd=3.58   $ unit
-XMse1  so    sbn   se1  VSS  sky130_fd_pr__nfet_01v8_lvt w=1.5 l=10 as=0.435 ad=0.435 ps=3.58 pd=3.58   $ 50 nA sink finger, unit
+XMse1  so    sbn   se1  VSS  sky130_fd_pr__nfet_01v8_lvt w=1.5 l=10 as=0.435 ad=0.435 ps=3.58 pd=3.58   $ 100 nA sink finger, unit
 XMse2  se1   sbn   se2  VSS  sky130_fd_pr__nfet_01v8_lvt w=1.5 l=10 as=0.435 ad=0.435 ps=3.58 pd=3.58   $ unit
 XMse3  se2   sbn   se3  VSS  sky130_fd_pr__nfet_01v8_lvt w=1.5 l=10 as=0.435 ad=0.435 ps=3.58 pd=3.58   $ unit
 XMse4  se3   sbn   se4  VSS  sky130_fd_pr__nfet_01v8_lvt w=1.5 l=10 as=0.435 ad=0.435 ps=3.58 pd=3.58   $ unit
@@ -155,15 +155,15 @@ XMsoffb sbn  PD    VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 as=0.122 ad=
 XMsoffp spm  pdb   VDD  VDD  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ pulls the PMOS load gate to VDD
 
 * integrator
-XCint  vr2   vtap  sky130_fd_pr__cap_mim_m3_1 w=89 l=89   $ 16 pF, slow loop time constant about 3 us
+XCint  vr2   vtap  sky130_fd_pr__cap_mim_m3_1 w=89 l=89   $ 16 pF, slow loop time constant about 1.5 us
 XMpv   vr2   PD    vtap VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ starts vr2 with vtap after power-down
 
 * Hand-over. The finger output so feeds vr2 through XRso, so the drop across
 * it is the slow amplifier's output current. The fast amplifier takes so -
 * vr2 as a second input and settles near the point where that current is
-* zero, which cuts the step at FAST fall from the difference of the two
-* offsets to a third of it. A resistor rather than a switch keeps so bounded
-* while the channel wakes and puts no switch charge on the integrator.
+* zero, which cuts the step at FAST fall to a fraction of the difference of
+* the two offsets. A resistor rather than a switch keeps so bounded while the
+* channel wakes and puts no switch charge on the integrator.
 XRso   so    vr2   VSS  sky130_fd_pr__res_high_po w=0.35 l=1076   $ 1.07 MOhm, 1 mV per nA of slow output current
 
 * fast amplifier, main pair 10 uA while FAST
