@@ -34,7 +34,7 @@ IQ    det  0     dc 0 pulse(0 {10e-15/2e-9} 100n 0.2n 0.2n 1.8n 1)
 
 * shaper with the discriminator and its wiring as a 1.3 pF load
 Cwire_cso out 0  30f
-XSHP  vdd 0 pd ib_shp out pz sho fast baseline arosh_shaper
+XSHP  vdd 0 pd ib_shp out pz sho fast fast baseline arosh_shaper
 CSHO  sho  0     1.3p
 
 * ----------------------------------------------------------------------------

@@ -32,14 +32,14 @@ Ii2    ibi2  0     10u
 
 * voltage injection
 Rcv1   cso   inv1  200              $ CSA output impedance
-Xv1    vdd 0 pd ibv1 inv1 pzv1 outv1 fast blv1 av1 fv1 outv1 outv1 arosh_shaper_core
+Xv1    vdd 0 pd ibv1 inv1 pzv1 outv1 fast fast blv1 av1 fv1 outv1 outv1 arosh_shaper_core
 Vinjv1 fv1   av1   dc 0 ac 1
 Clv1   outv1 0     1p               $ next-stage input
 Cdv1   outv1 0     0.3p             $ discriminator PMOS gate
 
 * current injection
 Rci1   cso   ini1  200
-Xi1    vdd 0 pd ibi1 ini1 pzi1 outi1 fast bli1 ai1 fi1 outi1 outi1 arosh_shaper_core
+Xi1    vdd 0 pd ibi1 ini1 pzi1 outi1 fast fast bli1 ai1 fi1 outi1 outi1 arosh_shaper_core
 Vinji1 fi1   ai1   dc 0 ac 0
 Iinji1 0     ai1   dc 0 ac 1
 Cli1   outi1 0     1p
@@ -51,14 +51,14 @@ Cdi1   outi1 0     0.3p
 
 * voltage injection
 Rcv2   cso   inv2  200
-Xv2    vdd 0 pd ibv2 inv2 pzv2 outv2 fast blv2 o1v2 o1v2 av2 outv2 arosh_shaper_core
+Xv2    vdd 0 pd ibv2 inv2 pzv2 outv2 fast fast blv2 o1v2 o1v2 av2 outv2 arosh_shaper_core
 Vinjv2 outv2 av2   dc 0 ac 1
 Clv2   outv2 0     1p
 Cdv2   outv2 0     0.3p
 
 * current injection
 Rci2   cso   ini2  200
-Xi2    vdd 0 pd ibi2 ini2 pzi2 outi2 fast bli2 o1i2 o1i2 ai2 outi2 arosh_shaper_core
+Xi2    vdd 0 pd ibi2 ini2 pzi2 outi2 fast fast bli2 o1i2 o1i2 ai2 outi2 arosh_shaper_core
 Vinji2 outi2 ai2   dc 0 ac 0
 Iinji2 0     ai2   dc 0 ac 1
 Cli2   outi2 0     1p

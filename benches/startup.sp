@@ -31,7 +31,7 @@ VMDISC ib_disc_l ib_disc 0
 XCSA vdd 0 pd ib_csa_l in out fast pz arosh_csa
 RDET in  det 10
 CDET det 0   30p
-XSHP vdd 0 pd ib_shp_l out pz sho fast baseline arosh_shaper
+XSHP vdd 0 pd ib_shp_l out pz sho fast fast baseline arosh_shaper
 XDSC vdd 0 pd ib_disc_l sho thr 0 0 0 0 0 0 disc arosh_disc
 VTHR thr 0 0.6
 Cwire_sho  sho  0 30f

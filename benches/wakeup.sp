@@ -12,12 +12,12 @@ wakeup: from a long power-down to armed, beside a channel that never sleeps
 .model arosh_seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/arosh_seq.vvp"]
 .options noinit
 
-* The d_cosim sequencer allows one analysis a run, so every start runs at
+* The d_cosim sequencer allows one analysis a run, so both starts run at
 * once on one sequencer, which sees the OR of their comparators. Channel low
-* starts with IN at 0 V, channel high with IN at VDD, and channel leak draws
-* 20 nA out of its anode through the whole run. Channel ref never powers
-* down and holds both FAST inputs low, so its SHO is the settled baseline and
-* its IN the settled operating point at every instant.
+* starts with IN at 0 V and draws 20 nA of detector leakage out of its anode
+* through the whole run, channel high starts with IN at VDD. Channel ref
+* never powers down and holds both FAST inputs low, so its SHO is the
+* settled baseline and its IN the settled operating point at every instant.
 
 Vdd    vdd 0 {vdd}
 Vshd   shd 0 {vdd}
@@ -33,42 +33,36 @@ Vthr   thr_source 0 0.6
 Rthr   thr_source thr 1k
 
 xclock vdd 0 clk arosh_clock vdd={vdd}
-xor_disc disc_low disc_high disc_leak 0 0 vdd vdd disc sky130_fd_sc_hd__or3_1
+xor_disc disc_low disc_high 0 0 vdd vdd disc sky130_fd_sc_hd__or2_1
 xseq   vdd 0 clk rst_n pd disc shd fast_csa fast_shaper shift gate arosh_sequencer
 +      vdd={vdd} fast_cycles=200 settle_cycles=100 lockout_cycles=10
 
 * 5 fC in every channel 250 ns after the expected GATE edge
 xdet_low  anode_low  in_low  arosh_detector
 xdet_high anode_high in_high arosh_detector
-xdet_leak anode_leak in_leak arosh_detector
 xdet_ref  anode_ref  in_ref  arosh_detector
 xq_low    anode_low  arosh_charge charge_fc=5 arrival_ns=4300
 xq_high   anode_high arosh_charge charge_fc=5 arrival_ns=4300
-xq_leak   anode_leak arosh_charge charge_fc=5 arrival_ns=4300
 xq_ref    anode_ref  arosh_charge charge_fc=5 arrival_ns=4300
-Ileak     anode_leak 0 dc 20n
+Ileak     anode_low  0 dc 20n
 
 xlow  vdd 0 pd  in_low  thr baseline_low  0 0 0 0 0 fast_csa fast_shaper shift gate disc_low  hit_low  arosh_channel
 xhigh vdd 0 pd  in_high thr baseline_high 0 0 0 0 0 fast_csa fast_shaper shift gate disc_high hit_high arosh_channel
-xleak vdd 0 pd  in_leak thr baseline_leak 0 0 0 0 0 fast_csa fast_shaper shift gate disc_leak hit_leak arosh_channel
 xref  vdd 0 low in_ref  thr baseline_ref  0 0 0 0 0 low      low         low   low  disc_ref  hit_ref  arosh_channel
 
-Cload_low  baseline_low  0 5p
-Cload_high baseline_high 0 5p
-Cload_leak baseline_leak 0 5p
-Cload_ref  baseline_ref  0 5p
-Cwire_hit_low  hit_low  0 50f
-Cwire_hit_high hit_high 0 50f
-Cwire_hit_leak hit_leak 0 50f
-Cwire_hit_ref  hit_ref  0 50f
+Cload_low      baseline_low  0 5p
+Cload_high     baseline_high 0 5p
+Cload_ref      baseline_ref  0 5p
+Cwire_hit_low  hit_low       0 50f
+Cwire_hit_high hit_high      0 50f
+Cwire_hit_ref  hit_ref       0 50f
 
 .ic v(in_low)=0 v(in_high)={vdd}
 
 .control
 save v(pd) v(gate) v(fast_csa) v(fast_shaper)
-+    v(in_low) v(in_high) v(in_leak) v(in_ref)
-+    v(xlow.sho) v(xhigh.sho) v(xleak.sho) v(xref.sho)
-tran 2n 6u
++    v(in_low) v(in_high) v(in_ref) v(xlow.sho) v(xhigh.sho) v(xref.sho)
+tran 2n 4.5u
 
 meas tran pd_release when v(pd)=0.9 fall=1
 meas tran gate_rise when v(gate)=0.9 rise=1
@@ -88,7 +82,10 @@ meas tran sho_ref_handover find v(xref.sho) at=$&handover
 meas tran in_ref_fast find v(in_ref) at=$&fast_open
 let height_ref = peak_ref - base_ref
 
-* IN starting at 0 V
+* Each start against the reference. Armed but dead is not awake, so the
+* figures are printed only when the early pulse is whole.
+
+* IN from 0 V, with 20 nA of leakage
 meas tran sho_gate_low find v(xlow.sho) at=$&gate_rise
 meas tran sho_handover_low find v(xlow.sho) at=$&handover
 meas tran in_fast_low find v(in_low) at=$&fast_open
@@ -102,7 +99,6 @@ echo "in_error_fast_mv = $&in_error_fast_mv_low"
 echo "handover_error_mv = $&handover_error_mv_low"
 echo "peak_ratio = $&peak_ratio_low"
 
-* Armed but dead is not awake: figures only when the early pulse is whole
 if abs(peak_ratio_low - 1) < 0.05
   echo "wake_us = $&wake"
   echo "baseline_error_mv = $&baseline_error_mv_low"
@@ -110,7 +106,7 @@ else
   echo "wakeup: IN from 0 V, early pulse $&peak_ratio_low of the reference, wake_us not printed"
 end
 
-* IN starting at VDD
+* IN from VDD
 meas tran sho_gate_high find v(xhigh.sho) at=$&gate_rise
 meas tran sho_handover_high find v(xhigh.sho) at=$&handover
 meas tran in_fast_high find v(in_high) at=$&fast_open
@@ -129,27 +125,6 @@ if abs(peak_ratio_high - 1) < 0.05
   echo "baseline_error_mv = $&baseline_error_mv_high"
 else
   echo "wakeup: IN from VDD, early pulse $&peak_ratio_high of the reference, wake_us not printed"
-end
-
-* 20 nA of detector current, IN from its power-down level
-meas tran sho_gate_leak find v(xleak.sho) at=$&gate_rise
-meas tran sho_handover_leak find v(xleak.sho) at=$&handover
-meas tran in_fast_leak find v(in_leak) at=$&fast_open
-meas tran base_leak avg v(xleak.sho) from=4.2u to=4.29u
-meas tran peak_leak max v(xleak.sho) from=4.3u to=4.45u
-let baseline_error_mv_leak = 1000 * abs(sho_gate_leak - sho_ref_gate)
-let handover_error_mv_leak = 1000 * (sho_handover_leak - sho_ref_handover)
-let in_error_fast_mv_leak = 1000 * (in_fast_leak - in_ref_fast)
-let peak_ratio_leak = (peak_leak - base_leak) / height_ref
-echo "in_error_fast_mv = $&in_error_fast_mv_leak"
-echo "handover_error_mv = $&handover_error_mv_leak"
-echo "peak_ratio = $&peak_ratio_leak"
-
-if abs(peak_ratio_leak - 1) < 0.05
-  echo "wake_us = $&wake"
-  echo "baseline_error_mv = $&baseline_error_mv_leak"
-else
-  echo "wakeup: 20 nA of leakage, early pulse $&peak_ratio_leak of the reference, wake_us not printed"
 end
 .endc
 .end

@@ -12,7 +12,7 @@
 xbias   VDD VSS PD ib_csa ib_shp ib_disc             arosh_bias
 xcsa    VDD VSS PD ib_csa IN cso fast_csa_int pz     arosh_csa
 xshaper VDD VSS PD ib_shp cso pz sho fast_shaper_int
-+       BASELINE                                     arosh_shaper
++       fast_csa_int BASELINE                        arosh_shaper
 xdisc   VDD VSS PD ib_disc sho THR shift_int
 +       TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 disc_raw       arosh_disc
 

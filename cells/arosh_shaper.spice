@@ -11,7 +11,7 @@
 * Core with each op-amp output split from its feedback and load network
 * ----------------------------------------------------------------------------
 
-.subckt arosh_shaper_core VDD VSS PD IB IN PZ OUT FAST BASELINE A1 F1 A2 F2
+.subckt arosh_shaper_core VDD VSS PD IB IN PZ OUT FAST PRESET BASELINE A1 F1 A2 F2
 
 * power-down and FAST inverters
 XMpdp  pdb   PD    VDD  VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58   $ logic inverter, min size
@@ -29,28 +29,33 @@ XMn1   ib1   nb    VSS  VSS  sky130_fd_pr__nfet_01v8  w=4 l=2  as=1.16  ad=1.16 
 XMn2   ib2   nb    VSS  VSS  sky130_fd_pr__nfet_01v8  w=4 l=2  as=1.16  ad=1.16  ps=8.58  pd=8.58   $ 10 uA into stage-2 op-amp IB
 
 * reference string
-* The string is a VDD divider, so vr1 holds its ratio over process and
-* temperature. Supply and string current noise reach SHO at DC gain 5
-* through vr1 and at gain 6 through vr2. The integrator sits on vtap at 5/6
-* of vr1, with the divider compensated by capacitors, so the two paths cancel.
-XMvr   vtop  PD    VDD  VDD  sky130_fd_pr__pfet_01v8  w=8    l=0.5  as=2.32  ad=2.32  ps=16.6  pd=16.6   $ PD switch, Ron under 0.2% of the divider
-XRt1   vtop  vt1   VSS  sky130_fd_pr__res_high_po w=2 l=216   $ 36.3 kOhm, three in series set vr1 = 0.414 VDD
-XRt2   vt1   vt2   VSS  sky130_fd_pr__res_high_po w=2 l=216   $ as XRt1
-XRt3   vt2   vr1   VSS  sky130_fd_pr__res_high_po w=2 l=216   $ as XRt1
-XRs0   vr1   vcl   VSS  sky130_fd_pr__res_high_po w=2 l=38.1   $ unit 6.4 kOhm, vr1 = 0.75 V at 1.8 V
-XRs1   vcl   vtap  VSS  sky130_fd_pr__res_high_po w=2 l=38.1   $ unit, vcl = 11/12 vr1 holds the idle switch
-XRs2   vtap  s2    VSS  sky130_fd_pr__res_high_po w=2 l=38.1   $ unit, vtap = 10/12 vr1
-XRs3   s2    s3    VSS  sky130_fd_pr__res_high_po w=2 l=38.1   $ unit, string current sets the taps
-XRs4   s3    s4    VSS  sky130_fd_pr__res_high_po w=2 l=38.1   $ unit, string current sets the taps
-XRs5   s4    s5    VSS  sky130_fd_pr__res_high_po w=2 l=38.1   $ unit, string current sets the taps
-XRs6   s5    s6    VSS  sky130_fd_pr__res_high_po w=2 l=38.1   $ unit, string current sets the taps
-XRs7   s6    s7    VSS  sky130_fd_pr__res_high_po w=2 l=38.1   $ unit, string current sets the taps
-XRs8   s7    s8    VSS  sky130_fd_pr__res_high_po w=2 l=38.1   $ unit, string current sets the taps
-XRs9   s8    s9    VSS  sky130_fd_pr__res_high_po w=2 l=38.1   $ unit, string current sets the taps
-XRs10  s9    s10   VSS  sky130_fd_pr__res_high_po w=2 l=38.1   $ unit, string current sets the taps
-XRs11  s10   VSS   VSS  sky130_fd_pr__res_high_po w=2 l=38.1   $ unit, string current sets the taps
-XCsa   vr1   vtap  sky130_fd_pr__cap_mim_m3_1 w=77.5 l=77.5   $ 12 pF, with XCsb a compensated 2:10 divider
-XCsb   vtap  VSS   sky130_fd_pr__cap_mim_m3_1 w=34.6 l=34.6   $ 2.4 pF, ratio 1:5 to XCsa as the resistors
+* vr1 is a VDD divider, so it holds its ratio over process and temperature.
+* Its 24 uA settle vr1 and the preset of vr2 within the FAST window.
+* A 1 MOhm filter with 5 pF keeps the divider's noise out of the shaper
+* band. It is bypassed while FAST is high, so vr1 has settled by the
+* hand-over.
+XMvr   vtop  PD    VDD  VDD  sky130_fd_pr__pfet_01v8  w=16   l=0.15 as=4.64  ad=4.64  ps=32.6  pd=32.6   $ PD switch, Ron about 0.3% of the divider
+XRt1   vtop  vt1   VSS  sky130_fd_pr__res_high_po w=2 l=86.4  $ 14.5 kOhm, three in series set vd = 0.414 VDD
+XRt2   vt1   vt2   VSS  sky130_fd_pr__res_high_po w=2 l=86.4  $ as XRt1
+XRt3   vt2   vd    VSS  sky130_fd_pr__res_high_po w=2 l=86.4  $ as XRt1
+XRs0   vd    vcl   VSS  sky130_fd_pr__res_high_po w=2 l=15.24  $ unit 2.6 kOhm, vd = 0.75 V at 1.8 V
+XRs1   vcl   s1    VSS  sky130_fd_pr__res_high_po w=2 l=15.24  $ unit, vcl = 11/12 vd, near vr2, holds the idle switch
+XRs2   s1    s2    VSS  sky130_fd_pr__res_high_po w=2 l=15.24  $ unit
+XRs3   s2    s3    VSS  sky130_fd_pr__res_high_po w=2 l=15.24  $ unit
+XRs4   s3    s4    VSS  sky130_fd_pr__res_high_po w=2 l=15.24  $ unit
+XRs5   s4    s5    VSS  sky130_fd_pr__res_high_po w=2 l=15.24  $ unit
+XRs6   s5    s6    VSS  sky130_fd_pr__res_high_po w=2 l=15.24  $ unit
+XRs7   s6    s7    VSS  sky130_fd_pr__res_high_po w=2 l=15.24  $ unit
+XRs8   s7    s8    VSS  sky130_fd_pr__res_high_po w=2 l=15.24  $ unit
+XRs9   s8    s9    VSS  sky130_fd_pr__res_high_po w=2 l=15.24  $ unit
+XRs10  s9    s10   VSS  sky130_fd_pr__res_high_po w=2 l=15.24  $ unit
+XRs11  s10   VSS   VSS  sky130_fd_pr__res_high_po w=2 l=15.24  $ unit
+
+* vr1 filter
+XRvf   vd    vr1   VSS  sky130_fd_pr__res_high_po w=0.35 l=1076   $ 1.07 MOhm, 30 kHz with XCvr
+XCvr   vr1   VSS   sky130_fd_pr__cap_mim_m3_1 w=50 l=50   $ 5 pF, settles through the bypass within the FAST window
+XMvfn  vd    FAST  vr1  VSS  sky130_fd_pr__nfet_01v8  w=1    l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58   $ bypasses XRvf while FAST, min L
+XMvfp  vd    fastb vr1  VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58   $ as XMvfn
 
 * stage 1, active CR-RC, real pole
 XCin   IN    PZ    sky130_fd_pr__cap_mim_m3_1 w=44.51 l=44.51   $ 4 pF, the CR, a low Rf1 for low noise
@@ -113,94 +118,66 @@ XMboffo BASELINE PD VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 as=0.122 ad
 * Baseline servo
 * ----------------------------------------------------------------------------
 
-* The servo integrates SHO - BASELINE into vr2, the reference of the second
-* op-amp. The slow amplifier runs its internal nodes at microamps, so they
-* reach their operating points within the FAST window, and divides its output
-* currents by 20 for a gm of about 2 uS. A faster amplifier joins through a
-* T-switch while FAST is high.
+* One amplifier integrates SHO - BASELINE into vr2, the reference of the
+* second op-amp. Its pair and loads run at microamps, so they are at their
+* operating points within the FAST window. Two output mirrors share the
+* pair: a slow one divided by 20 that is always connected, and a full one
+* that joins through a T-switch while FAST is high. Both see the same pair
+* and load offsets, so SHO does not step when the full mirror lets go.
 
 * sense isolation
 XRsn   OUT   sns   VSS  sky130_fd_pr__res_high_po w=1 l=67   $ 20 kOhm, keeps the servo gates off the op-amp output
 
-* slow amplifier, input pair
-XMst   stail IB    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=6.4 l=8 as=1.86 ad=1.86 ps=13.4 pd=13.4   $ 4 uA tail
-XMsa   sbn   BASELINE stail VDD  sky130_fd_pr__pfet_01v8_lvt w=60 l=5 nf=4 as=13 ad=8.7 ps=91.7 pd=61.2   $ low Vt for 0.35 V, 300 um2 for offset
+* input pair
+XMst   stail IB    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=1.6 l=8 as=0.464 ad=0.464 ps=3.78 pd=3.78   $ 1 uA tail, a tenth of XMpb
+XMsa   sbn   BASELINE stail VDD  sky130_fd_pr__pfet_01v8_lvt w=60 l=5 nf=4 as=13 ad=8.7 ps=91.7 pd=61.2   $ weak inversion, 300 um2 for offset
 XMsb   san   sns      stail VDD  sky130_fd_pr__pfet_01v8_lvt w=60 l=5 nf=4 as=13 ad=8.7 ps=91.7 pd=61.2   $ matched to XMsa
 
-* slow amplifier, NMOS loads, unit 1.5/10 low Vt
-XMsc   san   san   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=6 l=10 nf=4 as=1.3 ad=0.87 ps=10.7 pd=7.16   $ 2 uA diode, four units
+* NMOS loads, unit 1.5/10 low Vt
+XMsc   san   san   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=6 l=10 nf=4 as=1.3 ad=0.87 ps=10.7 pd=7.16   $ 0.5 uA diode, four units
 XMsm   skm   san   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=6 l=10 nf=4 as=1.3 ad=0.87 ps=10.7 pd=7.16   $ folds the sense side to PMOS
 XMsk   spm   stail skm  VSS  sky130_fd_pr__nfet_01v8_lvt w=6 l=2  nf=2 as=1.74 ad=0.87 ps=13.2 pd=6.58   $ cascode, holds XMsm's drain near san
-XMsd   sbn   sbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=6 l=10 nf=4 as=1.3 ad=0.87 ps=10.7 pd=7.16   $ 2 uA diode, four units
+XMsd   sbn   sbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=6 l=10 nf=4 as=1.3 ad=0.87 ps=10.7 pd=7.16   $ 0.5 uA diode, four units
 
-* slow amplifier, PMOS load, unit 1.5/10 low Vt
-XMsp   spm   spm   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=6 l=10 nf=4 as=1.3 ad=0.87 ps=10.7 pd=7.16   $ 2 uA diode, four units
+* PMOS load, unit 1.5/10 low Vt
+XMsp   spm   spm   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=6 l=10 nf=4 as=1.3 ad=0.87 ps=10.7 pd=7.16   $ 0.5 uA diode, four units
 
-* Output fingers are five units in series against four in parallel, a
-* ratio of 20 at the loads' current density.
-XMsq1  so    spm   sq1  VDD  sky130_fd_pr__pfet_01v8_lvt  w=1.5 l=10 as=0.435 ad=0.435 ps=3.58 pd=3.58   $ 100 nA source finger, unit
+* Slow output, five units in series against four in parallel, a ratio of
+* 20 at the loads' current density
+XMsq1  vr2   spm   sq1  VDD  sky130_fd_pr__pfet_01v8_lvt  w=1.5 l=10 as=0.435 ad=0.435 ps=3.58 pd=3.58   $ 25 nA source finger, unit
 XMsq2  sq1   spm   sq2  VDD  sky130_fd_pr__pfet_01v8_lvt  w=1.5 l=10 as=0.435 ad=0.435 ps=3.58 pd=3.58   $ unit
 XMsq3  sq2   spm   sq3  VDD  sky130_fd_pr__pfet_01v8_lvt  w=1.5 l=10 as=0.435 ad=0.435 ps=3.58 pd=3.58   $ unit
 XMsq4  sq3   spm   sq4  VDD  sky130_fd_pr__pfet_01v8_lvt  w=1.5 l=10 as=0.435 ad=0.435 ps=3.58 pd=3.58   $ unit
 XMsq5  sq4   spm   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=1.5 l=10 as=0.435 ad=0.435 ps=3.58 pd=3.58   $ unit
-XMse1  so    sbn   se1  VSS  sky130_fd_pr__nfet_01v8_lvt w=1.5 l=10 as=0.435 ad=0.435 ps=3.58 pd=3.58   $ 100 nA sink finger, unit
+XMse1  vr2   sbn   se1  VSS  sky130_fd_pr__nfet_01v8_lvt w=1.5 l=10 as=0.435 ad=0.435 ps=3.58 pd=3.58   $ 25 nA sink finger, unit
 XMse2  se1   sbn   se2  VSS  sky130_fd_pr__nfet_01v8_lvt w=1.5 l=10 as=0.435 ad=0.435 ps=3.58 pd=3.58   $ unit
 XMse3  se2   sbn   se3  VSS  sky130_fd_pr__nfet_01v8_lvt w=1.5 l=10 as=0.435 ad=0.435 ps=3.58 pd=3.58   $ unit
 XMse4  se3   sbn   se4  VSS  sky130_fd_pr__nfet_01v8_lvt w=1.5 l=10 as=0.435 ad=0.435 ps=3.58 pd=3.58   $ unit
 XMse5  se4   sbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=1.5 l=10 as=0.435 ad=0.435 ps=3.58 pd=3.58   $ unit
 
-* slow amplifier, power-down
+* full output, the loads' own size
+XMfq   fqd   spm   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=6 l=10 nf=4 as=1.3 ad=0.87 ps=10.7 pd=7.16   $ 0.5 uA source, matched to XMsp
+XMfe   fed   sbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=6 l=10 nf=4 as=1.3 ad=0.87 ps=10.7 pd=7.16   $ 0.5 uA sink, matched to XMsd
+
+* power-down
 XMsoffa san  PD    VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ pulls the load gates to VSS
 XMsoffb sbn  PD    VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ as XMsoffa
 XMsoffp spm  pdb   VDD  VDD  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ pulls the PMOS load gate to VDD
 
-* integrator
-XCint  vr2   vtap  sky130_fd_pr__cap_mim_m3_1 w=89 l=89   $ 16 pF, slow loop time constant about 1.5 us
-XMpv   vr2   PD    vtap VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ starts vr2 with vtap after power-down
+* Integrator. While the CSA switch is closed, PRESET holds vr2 at vcl,
+* within a few mV of its operating point, because the servo's current
+* could not charge 8 pF from zero within the FAST window.
+XCint  vr2   VSS   sky130_fd_pr__cap_mim_m3_1 w=63 l=63   $ 8 pF, about 2 us slow and 0.1 us fast
+XMpre  vr2   PRESET vcl VSS  sky130_fd_pr__nfet_01v8  w=1    l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58   $ preset switch, min L
 
-* Hand-over. The finger output so feeds vr2 through XRso, so the drop across
-* it is the slow amplifier's output current. The fast amplifier takes so -
-* vr2 as a second input and settles near the point where that current is
-* zero, which cuts the step at FAST fall to a fraction of the difference of
-* the two offsets. A resistor rather than a switch keeps so bounded while the
-* channel wakes and puts no switch charge on the integrator.
-XRso   so    vr2   VSS  sky130_fd_pr__res_high_po w=0.35 l=1076   $ 1.07 MOhm, 1 mV per nA of slow output current
-
-* fast amplifier, main pair 10 uA while FAST
-XMft   ftl   IB    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=16 l=8 nf=2 as=4.64 ad=2.32 ps=33.2 pd=16.6   $ one unit, 10 uA
-XMfsw  ftail fastb ftl  VDD  sky130_fd_pr__pfet_01v8  w=4    l=0.15 as=1.16  ad=1.16  ps=8.58  pd=8.58   $ tail switch
-XMfa   fbn   BASELINE fsa VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 as=8.7 ad=5.8 ps=61.7 pd=41.2   $ low Vt for the 0.35 V input
-XMfb   fan   sns      fsb VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 as=8.7 ad=5.8 ps=61.7 pd=41.2   $ matched to XMfa
-XRfa   ftail fsa   VSS  sky130_fd_pr__res_high_po w=1 l=100   $ 30 kOhm, degeneration cuts gm to about 25 uS
-XRfb   ftail fsb   VSS  sky130_fd_pr__res_high_po w=1 l=100   $ as XRfa
-
-* fast amplifier, correction pair, biased at all times so that its gate
-* charge does not move so or vr2 at the hand-over
-XMxt   xtail IB    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=3.2 l=8 as=0.928 ad=0.928 ps=6.98 pd=6.98   $ 2 uA tail
-XMfx   fbn   so    xtail VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 as=5.8 ad=2.9 ps=41.2 pd=20.6   $ gm about 20 uS
-XMfy   fan   vr2   xtail VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 as=5.8 ad=2.9 ps=41.2 pd=20.6   $ matched to XMfx
-
-* fast amplifier, loads and outputs
-XMfc   fan   fan   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=6 l=2 nf=2 as=1.74 ad=0.87 ps=13.2 pd=6.58   $ 6 uA diode
-XMfm   fkm   fan   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=6 l=2 nf=2 as=1.74 ad=0.87 ps=13.2 pd=6.58   $ folds the sense side to PMOS
-XMfk   fpm   ftail fkm  VSS  sky130_fd_pr__nfet_01v8_lvt w=30 l=2 nf=2 as=8.7 ad=4.35 ps=61.2 pd=30.6   $ cascode, holds XMfm's drain near fan
-XMfd   fbn   fbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=6 l=2 nf=2 as=1.74 ad=0.87 ps=13.2 pd=6.58   $ 6 uA diode
-XMfe   fout  fbn   fse  VSS  sky130_fd_pr__nfet_01v8_lvt w=6 l=2 nf=2 as=1.74 ad=0.87 ps=13.2 pd=6.58   $ sink output
-XMfes  fse   FAST  VSS  VSS  sky130_fd_pr__nfet_01v8  w=4    l=0.15 as=1.16  ad=1.16  ps=8.58  pd=8.58   $ output off with FAST low
-XMfp   fpm   fpm   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=6 l=2 nf=2 as=1.74 ad=0.87 ps=13.2 pd=6.58   $ 6 uA diode
-XMfq   fout  fpm   fsq  VDD  sky130_fd_pr__pfet_01v8_lvt w=6 l=2 nf=2 as=1.74 ad=0.87 ps=13.2 pd=6.58   $ source output
-XMfqs  fsq   fastb VDD  VDD  sky130_fd_pr__pfet_01v8  w=8    l=0.15 as=2.32  ad=2.32  ps=16.6  pd=16.6   $ output off with FAST low
-XMfoffa fan  PD    VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ load gates off in power-down
-XMfoffb fbn  PD    VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ as XMfoffa
-XMfoffp fpm  pdb   VDD  VDD  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ PMOS load gate off in power-down
-
-* T-switch into the integrator, middle node held at vcl while open
-XMt1n  fout  FAST  fmid VSS  sky130_fd_pr__nfet_01v8  w=2    l=0.15 as=0.58  ad=0.58  ps=4.58  pd=4.58   $ switch, min L
-XMt1p  fout  fastb fmid VDD  sky130_fd_pr__pfet_01v8  w=2    l=0.15 as=0.58  ad=0.58  ps=4.58  pd=4.58   $ switch, min L
+* T-switch into the integrator. The full output's drains are switched, so
+* its current stops rather than flowing into vcl while FAST is low, and the
+* middle node is held at vcl.
+XMt1p  fqd   fastb fmid VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58   $ source switch, min L
+XMt1n  fed   FAST  fmid VSS  sky130_fd_pr__nfet_01v8  w=1    l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58   $ sink switch, min L
 XMt2n  fmid  FAST  vr2  VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ small, little charge on the integrator
 XMt2p  fmid  fastb vr2  VDD  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ small, little charge on the integrator
 XMt3n  fmid  fastb vcl  VSS  sky130_fd_pr__nfet_01v8  w=1    l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58   $ holds the middle node near vr2
-XMt4n  fout  fastb vcl  VSS  sky130_fd_pr__nfet_01v8  w=1    l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58   $ holds the idle output near vr2
 
 .ends arosh_shaper_core
 
@@ -208,6 +185,6 @@ XMt4n  fout  fastb vcl  VSS  sky130_fd_pr__nfet_01v8  w=1    l=0.15 as=0.29  ad=
 * Shaper with both loops closed
 * ----------------------------------------------------------------------------
 
-.subckt arosh_shaper VDD VSS PD IB IN PZ OUT FAST BASELINE
-Xcore  VDD VSS PD IB IN PZ OUT FAST BASELINE o1 o1 OUT OUT arosh_shaper_core
+.subckt arosh_shaper VDD VSS PD IB IN PZ OUT FAST PRESET BASELINE
+Xcore  VDD VSS PD IB IN PZ OUT FAST PRESET BASELINE o1 o1 OUT OUT arosh_shaper_core
 .ends arosh_shaper
