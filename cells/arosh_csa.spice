@@ -28,14 +28,14 @@ XMSR     VS1R  VS1R SR  VSS sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4
 XRSR     SR    VSS  VSS sky130_fd_pr__res_high_po w=1 l=91.1                                      $ 30 kOhm, 0.6 V at 20 uA
 * sink gate filter
 XRF1     VS1R  VS1  VSS sky130_fd_pr__res_high_po w=0.35 l=1076                                   $ 1.07 MOhm, 38 kHz with XCF1
-XCF1     VS1   VSS  sky130_fd_pr__cap_mim_m3_1 w=44.3 l=44.3                                      $ 4 pF, 38 kHz with XRF1
+XCF1     VS1   VSS  sky130_fd_pr__cap_mim_m3_1 w=31.3 l=31.3                                      $ 4 pF, 38 kHz with XRF1
 XMF1_N   VS1R  FAST  VS1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ bypasses XRF1 while FAST, min L
 XMF1_P   VS1R  FASTB VS1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as XMF1_N
 
 * gain-node load reference
 XMNPD    VPD   VNB  VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58       $ 10 uA, copy of XMNB
-XMPD     VPD   VPD  SPD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58     $ unit of XMPL, 10 uA
-XRPD     VDD   SPD  VSS sky130_fd_pr__res_high_po w=1 l=113.7                                     $ 37 kOhm, 0.36 V degeneration at 10 uA
+XMPD     VPD   VPD  SPD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 as=4.64 ad=4.64 ps=32.58 pd=32.58     $ unit of XMPL, 10 uA
+XRPD     VDD   SPD  VSS sky130_fd_pr__res_high_po w=1 l=94.75                                     $ 37 kOhm, 0.36 V degeneration at 10 uA
 * load gate filter
 XRF2     VPD   VPL  VSS sky130_fd_pr__res_high_po w=0.35 l=1076                                   $ 1.07 MOhm, 75 kHz with XCF2
 XCF2     VPL   VDD  sky130_fd_pr__cap_mim_m3_1 w=31.3 l=31.3                                      $ 2 pF, 75 kHz with XRF2
@@ -43,11 +43,11 @@ XMF2_N   VPD   FAST  VPL VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 
 XMF2_P   VPD   FASTB VPL VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as XMF2_N
 
 * first cascode gate
-XRC1     VDD   C1R  VSS sky130_fd_pr__res_high_po w=1 l=60.4                                         $ 20 kOhm, 0.21 V at 10 uA
+XRC1     VDD   C1R  VSS sky130_fd_pr__res_high_po w=1 l=78.5                                         $ 20 kOhm, 0.21 V at 10 uA
 XMRC1    VC1R  VC1R C1R VDD sky130_fd_pr__pfet_01v8 w=5.6 l=0.18 as=1.62 ad=1.62 ps=11.78 pd=11.78   $ XMC1 current density, A at VDD - 0.16 V
 XMNC1    VC1R  VNB  VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58          $ 10 uA, copy of XMNB
 * second cascode gate
-XRC2     VDD   C2R  VSS sky130_fd_pr__res_high_po w=1 l=137.3                                        $ 45 kOhm, 0.46 V at 10 uA
+XRC2     VDD   C2R  VSS sky130_fd_pr__res_high_po w=1 l=146.5                                        $ 45 kOhm, 0.46 V at 10 uA
 XMRC2    VC2R  VC2R C2R VDD sky130_fd_pr__pfet_01v8 w=6.7 l=0.18 as=1.94 ad=1.94 ps=13.98 pd=13.98   $ XMC2 current density, B at VDD - 0.43 V
 XMNC2    VC2R  VNB  VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58          $ 10 uA, copy of XMNB
 
@@ -77,13 +77,13 @@ XMC2     Y     VC2  B   VDD sky130_fd_pr__pfet_01v8 w=50 l=0.18 nf=2 m=2 as=7.25
 * The signal current is folded by a degenerated NMOS mirror so that the
 * first stage is non-inverting and the inverting output stage closes a
 * negative loop through Cf.
-XMY      Y     Y    SY  VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58       $ 0.15 mA diode, Vov 0.15 V, L 0.5
+XMY      Y     Y    SY  VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 as=11.6 ad=11.6 ps=80.58 pd=80.58       $ 0.15 mA diode, Vov 0.15 V, L 0.5
 XRY      SY    VSS  VSS sky130_fd_pr__res_high_po w=2 l=11                                           $ 2 kOhm, 0.3 V degeneration at 0.15 mA
-XMZ      Z     Y    SZ  VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58       $ matched to XMY
+XMZ      Z     Y    SZ  VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 as=11.6 ad=11.6 ps=80.58 pd=80.58       $ matched to XMY
 XRZ      SZ    VSS  VSS sky130_fd_pr__res_high_po w=2 l=11                                           $ matched to XRY, raises rout at Z
 * gain-node load
-XMPL     Z     VPL  SPL VDD sky130_fd_pr__pfet_01v8 w=8 l=1 m=15 as=2.32 ad=2.32 ps=16.58 pd=16.58   $ 15 x XMPD, 0.15 mA
-XRPL     VDD   SPL  VSS sky130_fd_pr__res_high_po w=2 l=13.4                                         $ 2.4 kOhm, XRPD / 15
+XMPL     Z     VPL  SPL VDD sky130_fd_pr__pfet_01v8 w=16 l=1 m=15 as=4.64 ad=4.64 ps=32.58 pd=32.58   $ 15 x XMPD, 0.15 mA
+XRPL     VDD   SPL  VSS sky130_fd_pr__res_high_po w=2 l=11.2                                         $ 2.4 kOhm, XRPD / 15
 
 * ----------------------------------------------------------------------------
 * Output stage
@@ -95,14 +95,14 @@ XMN2     OUT   VNB  VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 m=15 as=1.16 ad=1.16
 * Miller compensation. The nulling resistor puts the zero near the output
 * pole that the shaper input makes, for a step overshoot under 5 %.
 XCC      OUT   CC   sky130_fd_pr__cap_mim_m3_1 w=19 l=19                                              $ 0.73 pF, 69 MHz loop crossover at 30 pF
-XRCC     CC    Z    VSS sky130_fd_pr__res_high_po w=1 l=10                                            $ 3.6 kOhm nulling resistor
+XRCC     CC    Z    VSS sky130_fd_pr__res_high_po w=1 l=14                                            $ 3.6 kOhm nulling resistor
 * estimated wiring of the output
 Cwire_out OUT VSS 20f
 
 * Bias line decoupling. Without it these gates follow the signal through the
 * device capacitances above 1 MHz and cost about 20 degrees of loop phase.
-XCD1     VC1   VDD  sky130_fd_pr__cap_mim_m3_1 w=44.3 l=44.3   $ 4 pF, also the filter cap of XRF3
-XCD2     VC2   VDD  sky130_fd_pr__cap_mim_m3_1 w=44.3 l=44.3   $ 4 pF, also the filter cap of XRF4
+XCD1     VC1   VDD  sky130_fd_pr__cap_mim_m3_1 w=22 l=22       $ 4 pF, also the filter cap of XRF3
+XCD2     VC2   VDD  sky130_fd_pr__cap_mim_m3_1 w=22 l=22       $ 4 pF, also the filter cap of XRF4
 XCD3     VNB   VSS  sky130_fd_pr__cap_mim_m3_1 w=31.3 l=31.3   $ 2 pF on VNB
 
 * ----------------------------------------------------------------------------
@@ -110,15 +110,41 @@ XCD3     VNB   VSS  sky130_fd_pr__cap_mim_m3_1 w=31.3 l=31.3   $ 2 pF on VNB
 * ----------------------------------------------------------------------------
 * feedback capacitor
 XCF      FB    IN   sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65                                       $ 0.5 pF, 2 mV/fC, one square
-* Reset replica sink as two L 10 devices in series, because the ss model
-* of a single 0.42 x 20 device has a negative Pclm and stalls the transient.
-XMNR1    VGR   VNB  NR  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 as=0.12 ad=0.12 ps=1.42 pd=1.42      $ 73 nA, W/L 1/190 of XMNB
-XMNR2    NR    VNB  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 as=0.12 ad=0.12 ps=1.42 pd=1.42      $ series half of XMNR1
-* Reset MOS with its replica biased from FB. LVT with the well on FB,
-* because the standard PMOS threshold leaves no gate room below an input
-* that rests near 1 V.
-XMRR     VGR   VGR  FB  FB  sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58      $ replica, Vsg 0.36 V at 73 nA
-XMR      IN    VGR  FB  FB  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 as=0.12 ad=0.12 ps=1.42 pd=1.42   $ 8.6 MOhm, 4.3 us decay with XCF
+* ----------------------------------------------------------------------------
+* Reset transconductor
+* ----------------------------------------------------------------------------
+* tail reference
+XMKN1    VKP   VNB   KN    VSS  sky130_fd_pr__nfet_01v8     w=1   l=14        as=0.29  ad=0.29  ps=2.58  pd=2.58   $ about 1/100 of XMNB with XMKN2
+XMKN2    KN    VNB   VSS   VSS  sky130_fd_pr__nfet_01v8     w=1   l=14        as=0.29  ad=0.29  ps=2.58  pd=2.58   $ series half of XMKN1
+XMKR     VKP   VKP   VDD   VDD  sky130_fd_pr__pfet_01v8     w=1   l=10        as=0.29  ad=0.29  ps=2.58  pd=2.58   $ unit of every tail
+XCKP     VKP   VDD   sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                            $ 0.2 pF, holds the tails against the pair sources
+
+* The pair compares FB with IN and its tail limits the current. Both pair
+* drains sit on NMOS diodes, so that a short pair with a high output
+* conductance adds no offset. The IN side is mirrored twice and sources
+* into IN, the FB side once and sinks from it, so OUT above IN returns
+* charge to IN.
+XMKT     KS    VKP   VDD   VDD  sky130_fd_pr__pfet_01v8     w=1   l=10        as=0.29  ad=0.29  ps=2.58  pd=2.58   $ tail, one unit of XMKR
+XMKA     KA    FB    KS    VDD  sky130_fd_pr__pfet_01v8_lvt w=2   l=1         as=0.58  ad=0.58  ps=4.58  pd=4.58   $ weak inversion, short for little gate charge on IN
+XMKB     KB    IN    KS    VDD  sky130_fd_pr__pfet_01v8_lvt w=2   l=1         as=0.58  ad=0.58  ps=4.58  pd=4.58   $ matched to XMKA
+XMKDA    KA    KA    VSS   VSS  sky130_fd_pr__nfet_01v8     w=1   l=8         as=0.29  ad=0.29  ps=2.58  pd=2.58   $ pair load
+XMKDB    KB    KB    VSS   VSS  sky130_fd_pr__nfet_01v8     w=1   l=8         as=0.29  ad=0.29  ps=2.58  pd=2.58   $ matched to XMKDA
+XMKSA    IN    KA    VSS   VSS  sky130_fd_pr__nfet_01v8     w=1   l=8         as=0.29  ad=0.29  ps=2.58  pd=2.58   $ sinks the FB side current from IN
+XMKSB    KP    KB    VSS   VSS  sky130_fd_pr__nfet_01v8     w=1   l=8         as=0.29  ad=0.29  ps=2.58  pd=2.58   $ IN side current into XMKPD
+XMKPD    KP    KP    VDD   VDD  sky130_fd_pr__pfet_01v8     w=1   l=10        as=0.29  ad=0.29  ps=2.58  pd=2.58   $ PMOS mirror diode
+XMKPO    IN    KP    VDD   VDD  sky130_fd_pr__pfet_01v8     w=1   l=10        as=0.29  ad=0.29  ps=2.58  pd=2.58   $ sources the IN side current into IN
+
+* Pole-zero copy, eight units of every reset device on the same gates. It
+* sources Cin/Cf of the shaper times the reset current into PZ.
+XMPT     PS    VKP   VDD   VDD  sky130_fd_pr__pfet_01v8     w=8   l=10  nf=8  as=1.45  ad=1.45  ps=12.9  pd=12.9   $ 8 x XMKT
+XMPA     PA    FB    PS    VDD  sky130_fd_pr__pfet_01v8_lvt w=16  l=1   nf=8  as=2.9   ad=2.9   ps=22.9  pd=22.9   $ 8 x XMKA
+XMPB     PB    IN    PS    VDD  sky130_fd_pr__pfet_01v8_lvt w=16  l=1   nf=8  as=2.9   ad=2.9   ps=22.9  pd=22.9   $ 8 x XMKB
+XMPDA    PA    PA    VSS   VSS  sky130_fd_pr__nfet_01v8     w=8   l=8   nf=8  as=1.45  ad=1.45  ps=12.9  pd=12.9   $ 8 x XMKDA
+XMPDB    PB    PB    VSS   VSS  sky130_fd_pr__nfet_01v8     w=8   l=8   nf=8  as=1.45  ad=1.45  ps=12.9  pd=12.9   $ 8 x XMKDB
+XMPSA    PZ    PA    VSS   VSS  sky130_fd_pr__nfet_01v8     w=8   l=8   nf=8  as=1.45  ad=1.45  ps=12.9  pd=12.9   $ 8 x XMKSA
+XMPSB    PP    PB    VSS   VSS  sky130_fd_pr__nfet_01v8     w=8   l=8   nf=8  as=1.45  ad=1.45  ps=12.9  pd=12.9   $ 8 x XMKSB
+XMPPD    PP    PP    VDD   VDD  sky130_fd_pr__pfet_01v8     w=8   l=10  nf=8  as=1.45  ad=1.45  ps=12.9  pd=12.9   $ 8 x XMKPD
+XMPPO    PZ    PP    VDD   VDD  sky130_fd_pr__pfet_01v8     w=8   l=10  nf=8  as=1.45  ad=1.45  ps=12.9  pd=12.9   $ 8 x XMKPO
 
 * FAST switch. The feedback zero sits well below the loop crossover, and
 * IN still settles from either rail within 0.9 us.
@@ -131,13 +157,12 @@ XRSW     SW    IN   VSS sky130_fd_pr__res_high_po w=1 l=52                      
 * ----------------------------------------------------------------------------
 XMOFF1   IB    PDB  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ pulls IB to VDD, min L
 XMOFF2   VPD   PDB  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ pulls VPD to VDD, min L
-XMOFF3   VPL   PDB  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ pulls VPL to VDD, min L
-XMOFF4   VC1   PDB  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ pulls VC1 to VDD, min L
-XMOFF5   VC2   PDB  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ pulls VC2 to VDD, min L
+XMOFF3   VPL   PDB  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ pulls VPL to VDD, L 1 for low leakage
+XMOFF4   VC1   PDB  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ pulls VC1 to VDD, L 1 for low leakage
+XMOFF5   VC2   PDB  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ pulls VC2 to VDD, L 1 for low leakage
 XMOFF12  VC1R  PDB  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ pulls VC1R to VDD, min L
 XMOFF13  VC2R  PDB  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ pulls VC2R to VDD, min L
 XMOFF6   Z     PDB  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ pulls Z to VDD, min L
-XMOFF7   VGR   PDB  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ pulls VGR to VDD, min L
 XMOFF8   VNB   PD   VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ pulls VNB to VSS, min L
 XMOFF9   VS1R  PD   VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ pulls VS1R to VSS, min L
 XMOFF10  VS1   PD   VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ pulls VS1 to VSS, min L
