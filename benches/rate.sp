@@ -22,68 +22,73 @@ Vshd shd 0 {vdd}
 * Channel with the sequencer
 * ----------------------------------------------------------------------------
 
-* Armed at 1.0 us, threshold placed at 2.1 us on the quiet baseline
+* Armed at 1.0 us, threshold placed at 1.85 us on the quiet baseline
 xthreshold baseline disc thr arosh_threshold vdd={vdd} down_start_ns=1000
-+          down_end_ns=2000 up_end_ns=3000 place_ns=2100
++          down_end_ns=1800 up_end_ns=2800 place_ns=1850
 
-* 5 fC, then 100 fC, then a 20 fC train at 1 MHz with 3 fC between
-xq5    anode arosh_charge charge_fc=5   arrival_ns=2500
-xq100  anode arosh_charge charge_fc=100 arrival_ns=3000
-xt1    anode arosh_charge charge_fc=20  arrival_ns=4500
-xs1    anode arosh_charge charge_fc=3   arrival_ns=5000
-xt2    anode arosh_charge charge_fc=20  arrival_ns=5500
-xs2    anode arosh_charge charge_fc=3   arrival_ns=6000
-xt3    anode arosh_charge charge_fc=20  arrival_ns=6500
-xs3    anode arosh_charge charge_fc=3   arrival_ns=7000
+* 5 fC, a 20 fC train at 1 MHz with 3 fC half way, then 100 fC
+xq5    anode arosh_charge charge_fc=5   arrival_ns=2100
+xt1    anode arosh_charge charge_fc=20  arrival_ns=2400
+xs1    anode arosh_charge charge_fc=3   arrival_ns=2900
+xt2    anode arosh_charge charge_fc=20  arrival_ns=3400
+xs2    anode arosh_charge charge_fc=3   arrival_ns=3900
+xt3    anode arosh_charge charge_fc=20  arrival_ns=4400
+xs3    anode arosh_charge charge_fc=3   arrival_ns=4900
+xq100  anode arosh_charge charge_fc=100 arrival_ns=5300
 
 xtb vdd pd thr baseline anode shd hit disc arosh_testbed vdd={vdd} fast_cycles=20 settle_cycles=20
 
 * ----------------------------------------------------------------------------
-* Channel carrying 50 nA of detector current
+* Chain carrying 50 nA of detector current
 * ----------------------------------------------------------------------------
 
-* The current flows from the start and FAST stays low, so this channel
-* begins at its operating point with the reset carrying the current. Its
-* threshold is out of reach and its HIT gate closed.
-Vthr_leak thr_leak 0 1.2
+* Bias, CSA, shaper and comparator of the channel with FAST low and the
+* threshold out of reach. The current flows from the start, so the chain
+* begins at its operating point with the reset carrying it. The HIT gates
+* and a second sequencer are left out, because a whole second channel
+* doubles the run time.
+.subckt rate_chain VDD IN SHO
+xbias   VDD 0 0 ib_csa ib_shp ib_disc                       arosh_bias
+xcsa    VDD 0 0 ib_csa IN cso 0 pz                          arosh_csa
+xshaper VDD 0 0 ib_shp cso pz SHO 0 baseline                arosh_shaper
+xdisc   VDD 0 0 ib_disc SHO thr 0 0 0 0 0 0 disc_raw        arosh_disc
+Vthr           thr      0 1.2
+Cwire_cso      cso      0 30f
+Cwire_pz       pz       0 10f
+Cwire_sho      SHO      0 30f
+Cwire_disc_raw disc_raw 0 10f
+Cload_baseline baseline 0 5p
+.ends rate_chain
+
 xdet_leak anode_leak in_leak arosh_detector
 Ileak     anode_leak 0 dc 50n
-xq5_leak  anode_leak arosh_charge charge_fc=5 arrival_ns=2500
-xleak vdd 0 pd in_leak thr_leak baseline_leak 0 0 0 0 0 0 0 0 0 disc_leak hit_leak
-+     arosh_channel
-Cload_leak baseline_leak 0 5p
+xq5_leak  anode_leak arosh_charge charge_fc=5 arrival_ns=2100
+xleak vdd in_leak sho_leak rate_chain
 
 .control
-save v(xtb.xch.sho) v(xleak.sho) v(thr) v(disc) v(hit) v(baseline)
-tran 1n 7.2u
+save v(xtb.xch.sho) v(sho_leak) v(disc) v(hit) v(baseline)
+tran 1n 6.25u
 
 * Threshold above the quiet baseline, placed against the BASELINE pin
-meas tran fire_time when v(disc)=0.9 rise=1 from=1.0u to=2.0u
+meas tran fire_time when v(disc)=0.9 rise=1 from=1.0u to=1.8u
 meas tran sho_fire find v(xtb.xch.sho) at=$&fire_time
 meas tran ref_fire find v(baseline) at=$&fire_time
-meas tran sho_quiet avg v(xtb.xch.sho) from=2.2u to=2.49u
-meas tran ref_quiet avg v(baseline) from=2.2u to=2.49u
+meas tran sho_quiet avg v(xtb.xch.sho) from=1.9u to=2.09u
+meas tran ref_quiet avg v(baseline) from=1.9u to=2.09u
 let threshold_mv = 12 + 1000 * ((sho_fire - ref_fire) - (sho_quiet - ref_quiet))
 echo "threshold_mv = $&threshold_mv"
 
 * 5 fC with and without detector current, each from its own baseline
-meas tran peak_5 max v(xtb.xch.sho) from=2.5u to=2.7u
-meas tran base_leak avg v(xleak.sho) from=2.2u to=2.49u
-meas tran peak_leak max v(xleak.sho) from=2.5u to=2.7u
+meas tran peak_5 max v(xtb.xch.sho) from=2.1u to=2.3u
+meas tran base_leak avg v(sho_leak) from=1.9u to=2.09u
+meas tran peak_leak max v(sho_leak) from=2.1u to=2.3u
 let gain_change_pct = 100 * ((peak_leak - base_leak) / (peak_5 - sho_quiet) - 1)
 echo "gain_change_pct = $&gain_change_pct"
 
-* Undershoot after 100 fC, against the baseline just before it
-meas tran base_100 avg v(xtb.xch.sho) from=2.85u to=2.99u
-meas tran peak_100 max v(xtb.xch.sho) from=3.0u to=3.2u
-meas tran low_100 min v(xtb.xch.sho) from=3.15u to=4.45u
-let undershoot_pct = 100 * (base_100 - low_100) / (peak_100 - base_100)
-echo "undershoot_pct = $&undershoot_pct"
-
 * Baseline before each 3 fC pulse, the largest move from the quiet baseline
-meas tran base_s1 avg v(xtb.xch.sho) from=4.94u to=4.99u
-meas tran base_s2 avg v(xtb.xch.sho) from=5.94u to=5.99u
-meas tran base_s3 avg v(xtb.xch.sho) from=6.94u to=6.99u
+meas tran base_s1 avg v(xtb.xch.sho) from=2.84u to=2.89u
+meas tran base_s2 avg v(xtb.xch.sho) from=3.84u to=3.89u
+meas tran base_s3 avg v(xtb.xch.sho) from=4.84u to=4.89u
 let shifts = vector(3)
 let shifts[0] = 1000 * (base_s1 - sho_quiet)
 let shifts[1] = 1000 * (base_s2 - sho_quiet)
@@ -99,22 +104,39 @@ end
 let baseline_shift_mv = shifts[k_worst]
 echo "baseline_shift_mv = $&baseline_shift_mv"
 
-* HIT edges within 150 ns of each 3 fC arrival, which fall on whole
-* microseconds while the 20 fC pulses fall half way
+* Undershoot after 100 fC against the baseline just before it, over the
+* whole tail and from 300 ns on, where the shaper's own pulse has ended.
+* The baseline recovers from the train by under 0.2 mV in this window.
+meas tran base_100 avg v(xtb.xch.sho) from=5.15u to=5.29u
+meas tran peak_100 max v(xtb.xch.sho) from=5.3u to=5.4u
+meas tran peak_100_at max_at v(xtb.xch.sho) from=5.3u to=5.4u
+meas tran low_100 min v(xtb.xch.sho) from=$&peak_100_at to=6.2u
+meas tran low_100_tail min v(xtb.xch.sho) from=5.6u to=6.2u
+let undershoot_pct = 100 * (base_100 - low_100) / (peak_100 - base_100)
+let undershoot_tail_pct = 100 * (base_100 - low_100_tail) / (peak_100 - base_100)
+echo "undershoot_pct = $&undershoot_pct"
+echo "undershoot_tail_pct = $&undershoot_tail_pct"
+
+* HIT edges within 150 ns of each 3 fC arrival
 linearize v(hit)
+let arrivals = vector(3)
+let arrivals[0] = 2.9e-6
+let arrivals[1] = 3.9e-6
+let arrivals[2] = 4.9e-6
 let high = v(hit) gt 0.9
 let train_3fc_hits = 0
 let k = 1
 while k < length(high)
   if high[k] > high[k-1]
-    let arrival = floor(time[k] * 1e6 + 0.5) * 1e-6
-    let late = time[k] - arrival
-    if arrival > 4.9e-6
+    let n = 0
+    while n < 3
+      let late = time[k] - arrivals[n]
       if late > 0
         if late < 150e-9
           let train_3fc_hits = train_3fc_hits + 1
         end
       end
+      let n = n + 1
     end
   end
   let k = k + 1
