@@ -55,10 +55,11 @@ let vdd_op = v(vdd)
 set fast_high = "$&vdd_op"
 
 * 10 fC step at the amplifier output, FAST open. The settled level is
-* taken 50 ns after the pulse, where the reset decay is still under 1 %.
+* taken 25 ns after the pulse, where the ringing has ended and the reset,
+* whose current builds up over about 100 ns, has taken under 1 %.
 tran 0.05n 300n
 meas tran out_rest   find v(out) at=99n
-meas tran out_settle find v(out) at=150n
+meas tran out_settle find v(out) at=125n
 meas tran out_peak   max  v(out) from=100n to=200n
 let step_10 = out_rest + 0.1*(out_settle - out_rest)
 let step_90 = out_rest + 0.9*(out_settle - out_rest)

@@ -28,14 +28,14 @@ XMSR     VS1R  VS1R SR  VSS sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4
 XRSR     SR    VSS  VSS sky130_fd_pr__res_high_po w=1 l=91.1                                      $ 30 kOhm, 0.6 V at 20 uA
 * sink gate filter
 XRF1     VS1R  VS1  VSS sky130_fd_pr__res_high_po w=0.35 l=1076                                   $ 1.07 MOhm, 38 kHz with XCF1
-XCF1     VS1   VSS  sky130_fd_pr__cap_mim_m3_1 w=31.3 l=31.3                                      $ 4 pF, 38 kHz with XRF1
+XCF1     VS1   VSS  sky130_fd_pr__cap_mim_m3_1 w=44.3 l=44.3                                      $ 4 pF, 38 kHz with XRF1
 XMF1_N   VS1R  FAST  VS1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ bypasses XRF1 while FAST, min L
 XMF1_P   VS1R  FASTB VS1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as XMF1_N
 
 * gain-node load reference
 XMNPD    VPD   VNB  VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58       $ 10 uA, copy of XMNB
 XMPD     VPD   VPD  SPD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 as=4.64 ad=4.64 ps=32.58 pd=32.58     $ unit of XMPL, 10 uA
-XRPD     VDD   SPD  VSS sky130_fd_pr__res_high_po w=1 l=94.75                                     $ 37 kOhm, 0.36 V degeneration at 10 uA
+XRPD     VDD   SPD  VSS sky130_fd_pr__res_high_po w=1 l=85.2                                     $ 37 kOhm, 0.36 V degeneration at 10 uA
 * load gate filter
 XRF2     VPD   VPL  VSS sky130_fd_pr__res_high_po w=0.35 l=1076                                   $ 1.07 MOhm, 75 kHz with XCF2
 XCF2     VPL   VDD  sky130_fd_pr__cap_mim_m3_1 w=31.3 l=31.3                                      $ 2 pF, 75 kHz with XRF2
@@ -54,10 +54,10 @@ XMNC2    VC2R  VNB  VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8
 * Cascode gate filters, bypassed while FAST is high. The input drain
 * follows VC1 and reaches IN through the input Cgd and gds, so the reference
 * noise on these gates must stay out of the shaper band.
-XRF3     VC1R  VC1  VSS sky130_fd_pr__res_high_po w=0.35 l=1076                                   $ 1.07 MOhm, 38 kHz with XCD1
+XRF3     VC1R  VC1  VSS sky130_fd_pr__res_high_po w=0.35 l=4304                                   $ 1.07 MOhm, 38 kHz with XCD1
 XMF3_N   VC1R  FAST  VC1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ bypasses XRF3 while FAST, min L
 XMF3_P   VC1R  FASTB VC1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as XMF3_N
-XRF4     VC2R  VC2  VSS sky130_fd_pr__res_high_po w=0.35 l=1076                                   $ 1.07 MOhm, 38 kHz with XCD2
+XRF4     VC2R  VC2  VSS sky130_fd_pr__res_high_po w=0.35 l=4304                                   $ 1.07 MOhm, 38 kHz with XCD2
 XMF4_N   VC2R  FAST  VC2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ bypasses XRF4 while FAST, min L
 XMF4_P   VC2R  FASTB VC2 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as XMF4_N
 
@@ -78,12 +78,12 @@ XMC2     Y     VC2  B   VDD sky130_fd_pr__pfet_01v8 w=50 l=0.18 nf=2 m=2 as=7.25
 * first stage is non-inverting and the inverting output stage closes a
 * negative loop through Cf.
 XMY      Y     Y    SY  VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 as=11.6 ad=11.6 ps=80.58 pd=80.58       $ 0.15 mA diode, Vov 0.15 V, L 0.5
-XRY      SY    VSS  VSS sky130_fd_pr__res_high_po w=2 l=11                                           $ 2 kOhm, 0.3 V degeneration at 0.15 mA
+XRY      SY    VSS  VSS sky130_fd_pr__res_high_po w=2 l=8.8                                           $ 2 kOhm, 0.3 V degeneration at 0.15 mA
 XMZ      Z     Y    SZ  VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 as=11.6 ad=11.6 ps=80.58 pd=80.58       $ matched to XMY
-XRZ      SZ    VSS  VSS sky130_fd_pr__res_high_po w=2 l=11                                           $ matched to XRY, raises rout at Z
+XRZ      SZ    VSS  VSS sky130_fd_pr__res_high_po w=2 l=8.8                                           $ matched to XRY, raises rout at Z
 * gain-node load
 XMPL     Z     VPL  SPL VDD sky130_fd_pr__pfet_01v8 w=16 l=1 m=15 as=4.64 ad=4.64 ps=32.58 pd=32.58   $ 15 x XMPD, 0.15 mA
-XRPL     VDD   SPL  VSS sky130_fd_pr__res_high_po w=2 l=11.2                                         $ 2.4 kOhm, XRPD / 15
+XRPL     VDD   SPL  VSS sky130_fd_pr__res_high_po w=2 l=10                                         $ 2.4 kOhm, XRPD / 15
 
 * ----------------------------------------------------------------------------
 * Output stage
@@ -91,11 +91,11 @@ XRPL     VDD   SPL  VSS sky130_fd_pr__res_high_po w=2 l=11.2                    
 * inverting PMOS stage, L 0.18 keeps Z low enough for the load mirror at
 * ff_hot
 XMP2     OUT   Z    VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=0.18 nf=6 as=17.4 ad=17.4 ps=126 pd=126   $ gm 2.3 mS at 0.16 mA
-XMN2     OUT   VNB  VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 m=15 as=1.16 ad=1.16 ps=8.58 pd=8.58      $ 15 x XMNB, 0.16 mA
+XMN2     OUT   VNB  VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 m=14 as=1.16 ad=1.16 ps=8.58 pd=8.58      $ 14 x XMNB, 0.15 mA
 * Miller compensation. The nulling resistor puts the zero near the output
 * pole that the shaper input makes, for a step overshoot under 5 %.
 XCC      OUT   CC   sky130_fd_pr__cap_mim_m3_1 w=19 l=19                                              $ 0.73 pF, 69 MHz loop crossover at 30 pF
-XRCC     CC    Z    VSS sky130_fd_pr__res_high_po w=1 l=14                                            $ 3.6 kOhm nulling resistor
+XRCC     CC    Z    VSS sky130_fd_pr__res_high_po w=1 l=10                                            $ 3.6 kOhm nulling resistor
 * estimated wiring of the output
 Cwire_out OUT VSS 20f
 
