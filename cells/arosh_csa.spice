@@ -34,8 +34,8 @@ XMF1_P   VS1R  FASTB VS1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 
 
 * gain-node load reference
 XMNPD    VPD   VNB  VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58       $ 10 uA, copy of XMNB
-XMPD     VPD   VPD  SPD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 as=4.64 ad=4.64 ps=32.58 pd=32.58     $ unit of XMPL, 10 uA
-XRPD     VDD   SPD  VSS sky130_fd_pr__res_high_po w=1 l=85.2                                     $ 37 kOhm, 0.36 V degeneration at 10 uA
+XMPD     VPD   VPD  SPD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 as=4.64 ad=4.64 ps=32.58 pd=32.58     $ unit of XMPL, 10 uA, wide for XMPL room at ff_hot
+XRPD     VDD   SPD  VSS sky130_fd_pr__res_high_po w=1 l=85.2                                     $ 28 kOhm, 0.28 V degeneration at 10 uA
 * load gate filter
 XRF2     VPD   VPL  VSS sky130_fd_pr__res_high_po w=0.35 l=1076                                   $ 1.07 MOhm, 75 kHz with XCF2
 XCF2     VPL   VDD  sky130_fd_pr__cap_mim_m3_1 w=31.3 l=31.3                                      $ 2 pF, 75 kHz with XRF2
@@ -43,21 +43,23 @@ XMF2_N   VPD   FAST  VPL VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 
 XMF2_P   VPD   FASTB VPL VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as XMF2_N
 
 * first cascode gate
-XRC1     VDD   C1R  VSS sky130_fd_pr__res_high_po w=1 l=78.5                                         $ 20 kOhm, 0.21 V at 10 uA
-XMRC1    VC1R  VC1R C1R VDD sky130_fd_pr__pfet_01v8 w=5.6 l=0.18 as=1.62 ad=1.62 ps=11.78 pd=11.78   $ XMC1 current density, A at VDD - 0.16 V
+XRC1     VDD   C1R  VSS sky130_fd_pr__res_high_po w=1 l=78.5                                         $ 26 kOhm, 0.14 V of XMI Vds at ss_cold
+XMRC1    VC1R  VC1R C1R VDD sky130_fd_pr__pfet_01v8 w=5.6 l=0.18 as=1.62 ad=1.62 ps=11.78 pd=11.78   $ XMC1 current density, A at VDD - 0.22 V
 XMNC1    VC1R  VNB  VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58          $ 10 uA, copy of XMNB
 * second cascode gate
-XRC2     VDD   C2R  VSS sky130_fd_pr__res_high_po w=1 l=146.5                                        $ 45 kOhm, 0.46 V at 10 uA
-XMRC2    VC2R  VC2R C2R VDD sky130_fd_pr__pfet_01v8 w=6.7 l=0.18 as=1.94 ad=1.94 ps=13.98 pd=13.98   $ XMC2 current density, B at VDD - 0.43 V
+XRC2     VDD   C2R  VSS sky130_fd_pr__res_high_po w=1 l=146.5                                        $ 48 kOhm, 0.18 V of XMC1 Vds at ss_cold
+XMRC2    VC2R  VC2R C2R VDD sky130_fd_pr__pfet_01v8 w=6.7 l=0.18 as=1.94 ad=1.94 ps=13.98 pd=13.98   $ XMC2 current density, B at VDD - 0.46 V
 XMNC2    VC2R  VNB  VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58          $ 10 uA, copy of XMNB
 
 * Cascode gate filters, bypassed while FAST is high. The input drain
 * follows VC1 and reaches IN through the input Cgd and gds, so the reference
-* noise on these gates must stay out of the shaper band.
-XRF3     VC1R  VC1  VSS sky130_fd_pr__res_high_po w=0.35 l=4304                                   $ 1.07 MOhm, 38 kHz with XCD1
+* noise on these gates must stay out of the shaper band. Long resistors and
+* small capacitors let the 10 uA references pull the gates down from VDD
+* within the FAST window at ss_cold.
+XRF3     VC1R  VC1  VSS sky130_fd_pr__res_high_po w=0.35 l=4304                                   $ 4.3 MOhm, 17 kHz with XCD1 and the XMC1 gate
 XMF3_N   VC1R  FAST  VC1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ bypasses XRF3 while FAST, min L
 XMF3_P   VC1R  FASTB VC1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as XMF3_N
-XRF4     VC2R  VC2  VSS sky130_fd_pr__res_high_po w=0.35 l=4304                                   $ 1.07 MOhm, 38 kHz with XCD2
+XRF4     VC2R  VC2  VSS sky130_fd_pr__res_high_po w=0.35 l=4304                                   $ 4.3 MOhm, 32 kHz with XCD2
 XMF4_N   VC2R  FAST  VC2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ bypasses XRF4 while FAST, min L
 XMF4_P   VC2R  FASTB VC2 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ as XMF4_N
 
@@ -77,32 +79,33 @@ XMC2     Y     VC2  B   VDD sky130_fd_pr__pfet_01v8 w=50 l=0.18 nf=2 m=2 as=7.25
 * The signal current is folded by a degenerated NMOS mirror so that the
 * first stage is non-inverting and the inverting output stage closes a
 * negative loop through Cf.
-XMY      Y     Y    SY  VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 as=11.6 ad=11.6 ps=80.58 pd=80.58       $ 0.15 mA diode, Vov 0.15 V, L 0.5
-XRY      SY    VSS  VSS sky130_fd_pr__res_high_po w=2 l=8.8                                           $ 2 kOhm, 0.3 V degeneration at 0.15 mA
+XMY      Y     Y    SY  VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 as=11.6 ad=11.6 ps=80.58 pd=80.58       $ 0.15 mA diode, LVT and wide so Y leaves XMC2 room at ff_hot
+XRY      SY    VSS  VSS sky130_fd_pr__res_high_po w=2 l=8.8                                           $ 1.6 kOhm, 0.25 V degeneration at 0.15 mA
 XMZ      Z     Y    SZ  VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 as=11.6 ad=11.6 ps=80.58 pd=80.58       $ matched to XMY
 XRZ      SZ    VSS  VSS sky130_fd_pr__res_high_po w=2 l=8.8                                           $ matched to XRY, raises rout at Z
 * gain-node load
 XMPL     Z     VPL  SPL VDD sky130_fd_pr__pfet_01v8 w=16 l=1 m=15 as=4.64 ad=4.64 ps=32.58 pd=32.58   $ 15 x XMPD, 0.15 mA
-XRPL     VDD   SPL  VSS sky130_fd_pr__res_high_po w=2 l=10                                         $ 2.4 kOhm, XRPD / 15
+XRPL     VDD   SPL  VSS sky130_fd_pr__res_high_po w=2 l=10                                         $ 1.8 kOhm, XRPD / 15
 
 * ----------------------------------------------------------------------------
 * Output stage
 * ----------------------------------------------------------------------------
 * inverting PMOS stage, L 0.18 keeps Z low enough for the load mirror at
 * ff_hot
-XMP2     OUT   Z    VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=0.18 nf=6 as=17.4 ad=17.4 ps=126 pd=126   $ gm 2.3 mS at 0.16 mA
+XMP2     OUT   Z    VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=0.18 nf=6 as=17.4 ad=17.4 ps=126 pd=126   $ gm 2.2 mS at 0.15 mA
 XMN2     OUT   VNB  VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 m=14 as=1.16 ad=1.16 ps=8.58 pd=8.58      $ 14 x XMNB, 0.15 mA
 * Miller compensation. The nulling resistor puts the zero near the output
-* pole that the shaper input makes, for a step overshoot under 5 %.
+* pole that the shaper input makes, for a step overshoot under 7 %. A larger
+* resistor lowers the overshoot but also the charge gain, by 1.2 % at 5 kOhm.
 XCC      OUT   CC   sky130_fd_pr__cap_mim_m3_1 w=19 l=19                                              $ 0.73 pF, 69 MHz loop crossover at 30 pF
 XRCC     CC    Z    VSS sky130_fd_pr__res_high_po w=1 l=10                                            $ 3.6 kOhm nulling resistor
 * estimated wiring of the output
 Cwire_out OUT VSS 20f
 
 * Bias line decoupling. Without it these gates follow the signal through the
-* device capacitances above 1 MHz and cost about 20 degrees of loop phase.
-XCD1     VC1   VDD  sky130_fd_pr__cap_mim_m3_1 w=22 l=22       $ 4 pF, also the filter cap of XRF3
-XCD2     VC2   VDD  sky130_fd_pr__cap_mim_m3_1 w=22 l=22       $ 4 pF, also the filter cap of XRF4
+* device capacitances above 1 MHz and cost loop phase.
+XCD1     VC1   VDD  sky130_fd_pr__cap_mim_m3_1 w=22 l=22       $ 1 pF, also the filter cap of XRF3
+XCD2     VC2   VDD  sky130_fd_pr__cap_mim_m3_1 w=22 l=22       $ 1 pF, also the filter cap of XRF4
 XCD3     VNB   VSS  sky130_fd_pr__cap_mim_m3_1 w=31.3 l=31.3   $ 2 pF on VNB
 
 * ----------------------------------------------------------------------------
@@ -110,11 +113,12 @@ XCD3     VNB   VSS  sky130_fd_pr__cap_mim_m3_1 w=31.3 l=31.3   $ 2 pF on VNB
 * ----------------------------------------------------------------------------
 * feedback capacitor
 XCF      FB    IN   sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65                                       $ 0.5 pF, 2 mV/fC, one square
+
 * ----------------------------------------------------------------------------
 * Reset transconductor
 * ----------------------------------------------------------------------------
 * tail reference
-XMKN1    VKP   VNB   KN    VSS  sky130_fd_pr__nfet_01v8     w=1   l=14        as=0.29  ad=0.29  ps=2.58  pd=2.58   $ about 1/100 of XMNB with XMKN2
+XMKN1    VKP   VNB   KN    VSS  sky130_fd_pr__nfet_01v8     w=1   l=14        as=0.29  ad=0.29  ps=2.58  pd=2.58   $ 120 nA with XMKN2, the reset's current limit
 XMKN2    KN    VNB   VSS   VSS  sky130_fd_pr__nfet_01v8     w=1   l=14        as=0.29  ad=0.29  ps=2.58  pd=2.58   $ series half of XMKN1
 XMKR     VKP   VKP   VDD   VDD  sky130_fd_pr__pfet_01v8     w=1   l=10        as=0.29  ad=0.29  ps=2.58  pd=2.58   $ unit of every tail
 XCKP     VKP   VDD   sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                            $ 0.2 pF, holds the tails against the pair sources
@@ -123,7 +127,8 @@ XCKP     VKP   VDD   sky130_fd_pr__cap_mim_m3_1 w=10 l=10                       
 * drains sit on NMOS diodes, so that a short pair with a high output
 * conductance adds no offset. The IN side is mirrored twice and sources
 * into IN, the FB side once and sinks from it, so OUT above IN returns
-* charge to IN.
+* charge to IN. The pair wells sit on VDD, because wells on the common
+* source couple FB to IN and add about 7 % to Cf.
 XMKT     KS    VKP   VDD   VDD  sky130_fd_pr__pfet_01v8     w=1   l=10        as=0.29  ad=0.29  ps=2.58  pd=2.58   $ tail, one unit of XMKR
 XMKA     KA    FB    KS    VDD  sky130_fd_pr__pfet_01v8_lvt w=2   l=1         as=0.58  ad=0.58  ps=4.58  pd=4.58   $ weak inversion, short for little gate charge on IN
 XMKB     KB    IN    KS    VDD  sky130_fd_pr__pfet_01v8_lvt w=2   l=1         as=0.58  ad=0.58  ps=4.58  pd=4.58   $ matched to XMKA
@@ -147,7 +152,7 @@ XMPPD    PP    PP    VDD   VDD  sky130_fd_pr__pfet_01v8     w=8   l=10  nf=8  as
 XMPPO    PZ    PP    VDD   VDD  sky130_fd_pr__pfet_01v8     w=8   l=10  nf=8  as=1.45  ad=1.45  ps=12.9  pd=12.9   $ 8 x XMKPO
 
 * FAST switch. The feedback zero sits well below the loop crossover, and
-* IN still settles from either rail within 0.9 us.
+* IN settles from either rail within 1.5 us of PD release at ss_cold.
 XMSW_N   FB    FAST  SW VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58   $ transmission gate, Ron small against XRSW
 XMSW_P   FB    FASTB SW VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58   $ as XMSW_N
 XRSW     SW    IN   VSS sky130_fd_pr__res_high_po w=1 l=52                                       $ 17 kOhm, zero at 18 MHz with XCF
@@ -155,6 +160,9 @@ XRSW     SW    IN   VSS sky130_fd_pr__res_high_po w=1 l=52                      
 * ----------------------------------------------------------------------------
 * Power-down
 * ----------------------------------------------------------------------------
+* The pull-ups of the filtered gates have L 1. A minimum-length device leaks
+* about 40 nA at ff_hot, which drops tens of millivolts across a filter
+* resistor and moves the gates when FAST opens.
 XMOFF1   IB    PDB  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ pulls IB to VDD, min L
 XMOFF2   VPD   PDB  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ pulls VPD to VDD, min L
 XMOFF3   VPL   PDB  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ pulls VPL to VDD, L 1 for low leakage
