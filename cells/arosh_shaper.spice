@@ -18,6 +18,16 @@ XMpdp  pdb   PD    VDD  VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15 as=0.29  ad=
 XMpdn  pdb   PD    VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 as=0.145 ad=0.145 ps=1.58  pd=1.58   $ logic inverter, min size
 XMfsp  fastb FAST  VDD  VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58   $ logic inverter, min size
 XMfsn  fastb FAST  VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 as=0.145 ad=0.145 ps=1.58  pd=1.58   $ logic inverter, min size
+XMpsp  presetb PRESET VDD VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58   $ logic inverter, min size
+XMpsn  presetb PRESET VSS VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 as=0.145 ad=0.145 ps=1.58  pd=1.58   $ logic inverter, min size
+
+* join = FAST and not PRESET, the full servo output's window
+XMjp1  joinb FAST    VDD  VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58   $ NAND, min size
+XMjp2  joinb presetb VDD  VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58   $ NAND, min size
+XMjn1  joinb FAST    jn   VSS  sky130_fd_pr__nfet_01v8  w=1    l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58   $ NAND, min size
+XMjn2  jn    presetb VSS  VSS  sky130_fd_pr__nfet_01v8  w=1    l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58   $ NAND, min size
+XMjip  join  joinb   VDD  VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58   $ logic inverter, min size
+XMjin  join  joinb   VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 as=0.145 ad=0.145 ps=1.58  pd=1.58   $ logic inverter, min size
 XMoffp IB    pdb   VDD  VDD  sky130_fd_pr__pfet_01v8  w=2    l=0.15 as=0.58  ad=0.58  ps=4.58  pd=4.58   $ pulls PMOS bias gate to VDD
 XMoffn nb    PD    VSS  VSS  sky130_fd_pr__nfet_01v8  w=1    l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58   $ pulls NMOS bias gate to VSS
 
@@ -38,8 +48,8 @@ XMvr   vtop  PD    VDD  VDD  sky130_fd_pr__pfet_01v8  w=16   l=0.15 as=4.64  ad=
 XRt1   vtop  vt1   VSS  sky130_fd_pr__res_high_po w=2 l=86.4  $ 14.5 kOhm, three in series set vd = 0.414 VDD
 XRt2   vt1   vt2   VSS  sky130_fd_pr__res_high_po w=2 l=86.4  $ as XRt1
 XRt3   vt2   vd    VSS  sky130_fd_pr__res_high_po w=2 l=86.4  $ as XRt1
-XRs0   vd    vcl   VSS  sky130_fd_pr__res_high_po w=2 l=15.24  $ unit 2.6 kOhm, vd = 0.75 V at 1.8 V
-XRs1   vcl   s1    VSS  sky130_fd_pr__res_high_po w=2 l=15.24  $ unit, vcl = 11/12 vd, near vr2, holds the idle switch
+XRs0   vd    vcl   VSS  sky130_fd_pr__res_high_po w=2 l=16.23  $ 1.065 units, puts vcl at the operating point of vr2
+XRs1   vcl   s1    VSS  sky130_fd_pr__res_high_po w=2 l=15.24  $ unit 2.6 kOhm, vd = 0.75 V at 1.8 V
 XRs2   s1    s2    VSS  sky130_fd_pr__res_high_po w=2 l=15.24  $ unit
 XRs3   s2    s3    VSS  sky130_fd_pr__res_high_po w=2 l=15.24  $ unit
 XRs4   s3    s4    VSS  sky130_fd_pr__res_high_po w=2 l=15.24  $ unit
@@ -128,8 +138,13 @@ XMboffo BASELINE PD VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 as=0.122 ad
 * sense isolation
 XRsn   OUT   sns   VSS  sky130_fd_pr__res_high_po w=1 l=67   $ 20 kOhm, keeps the servo gates off the op-amp output
 
-* input pair
+* Input pair. Its nodes start at the rails after power-down, and on 1 uA
+* the PMOS load gate needs about 3 us at ss_cold to reach its operating
+* point, so the tail takes 2 uA more while PRESET holds vr2 anyway. A
+* larger boost left the load gates too far to return within the hand-over.
 XMst   stail IB    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=1.6 l=8 as=0.464 ad=0.464 ps=3.78 pd=3.78   $ 1 uA tail, a tenth of XMpb
+XMsbt  sbt   IB    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=3.2 l=8 as=0.928 ad=0.928 ps=6.98 pd=6.98   $ 2 uA more while PRESET
+XMsbs  stail presetb sbt VDD  sky130_fd_pr__pfet_01v8  w=2    l=0.15 as=0.58  ad=0.58  ps=4.58  pd=4.58   $ boost switch
 XMsa   sbn   BASELINE stail VDD  sky130_fd_pr__pfet_01v8_lvt w=60 l=5 nf=4 as=13 ad=8.7 ps=91.7 pd=61.2   $ weak inversion, 300 um2 for offset
 XMsb   san   sns      stail VDD  sky130_fd_pr__pfet_01v8_lvt w=60 l=5 nf=4 as=13 ad=8.7 ps=91.7 pd=61.2   $ matched to XMsa
 
@@ -170,14 +185,14 @@ XMsoffp spm  pdb   VDD  VDD  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 as=0.122 ad=
 XCint  vr2   VSS   sky130_fd_pr__cap_mim_m3_1 w=63 l=63   $ 8 pF, about 2 us slow and 0.1 us fast
 XMpre  vr2   PRESET vcl VSS  sky130_fd_pr__nfet_01v8  w=1    l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58   $ preset switch, min L
 
-* T-switch into the integrator. The full output's drains are switched, so
-* its current stops rather than flowing into vcl while FAST is low, and the
-* middle node is held at vcl.
-XMt1p  fqd   fastb fmid VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58   $ source switch, min L
-XMt1n  fed   FAST  fmid VSS  sky130_fd_pr__nfet_01v8  w=1    l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58   $ sink switch, min L
-XMt2n  fmid  FAST  vr2  VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ small, little charge on the integrator
-XMt2p  fmid  fastb vr2  VDD  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ small, little charge on the integrator
-XMt3n  fmid  fastb vcl  VSS  sky130_fd_pr__nfet_01v8  w=1    l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58   $ holds the middle node near vr2
+* T-switch into the integrator, closed in the hand-over while FAST is high
+* and PRESET low. The full output's drains are switched, so its current
+* stops rather than flowing into vcl, and the middle node is held at vcl.
+XMt1p  fqd   joinb fmid VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58   $ source switch, min L
+XMt1n  fed   join  fmid VSS  sky130_fd_pr__nfet_01v8  w=1    l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58   $ sink switch, min L
+XMt2n  fmid  join  vr2  VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ small, little charge on the integrator
+XMt2p  fmid  joinb vr2  VDD  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ small, little charge on the integrator
+XMt3n  fmid  joinb vcl  VSS  sky130_fd_pr__nfet_01v8  w=1    l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58   $ holds the middle node near vr2
 
 .ends arosh_shaper_core
 
