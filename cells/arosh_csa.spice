@@ -130,8 +130,8 @@ XCKP     VKP   VDD   sky130_fd_pr__cap_mim_m3_1 w=10 l=10                       
 * charge to IN. The pair wells sit on VDD, because wells on the common
 * source couple FB to IN and add about 7 % to Cf.
 XMKT     KS    VKP   VDD   VDD  sky130_fd_pr__pfet_01v8     w=1   l=10        as=0.29  ad=0.29  ps=2.58  pd=2.58   $ tail, one unit of XMKR
-XMKA     KA    FB    KS    VDD  sky130_fd_pr__pfet_01v8_lvt w=2   l=1         as=0.58  ad=0.58  ps=4.58  pd=4.58   $ weak inversion, short for little gate charge on IN
-XMKB     KB    IN    KS    VDD  sky130_fd_pr__pfet_01v8_lvt w=2   l=1         as=0.58  ad=0.58  ps=4.58  pd=4.58   $ matched to XMKA
+XMKA     KA    FB    KS    VDD  sky130_fd_pr__pfet_01v8_lvt w=4   l=1         as=1.16  ad=1.16  ps=8.58  pd=8.58   $ weak inversion, L 1 for little gate charge on IN, 4 um2 for 10 mV offset
+XMKB     KB    IN    KS    VDD  sky130_fd_pr__pfet_01v8_lvt w=4   l=1         as=1.16  ad=1.16  ps=8.58  pd=8.58   $ matched to XMKA
 XMKDA    KA    KA    VSS   VSS  sky130_fd_pr__nfet_01v8     w=1   l=8         as=0.29  ad=0.29  ps=2.58  pd=2.58   $ pair load
 XMKDB    KB    KB    VSS   VSS  sky130_fd_pr__nfet_01v8     w=1   l=8         as=0.29  ad=0.29  ps=2.58  pd=2.58   $ matched to XMKDA
 XMKSA    IN    KA    VSS   VSS  sky130_fd_pr__nfet_01v8     w=1   l=8         as=0.29  ad=0.29  ps=2.58  pd=2.58   $ sinks the FB side current from IN
@@ -142,8 +142,8 @@ XMKPO    IN    KP    VDD   VDD  sky130_fd_pr__pfet_01v8     w=1   l=10        as
 * Pole-zero copy, eight units of every reset device on the same gates. It
 * sources Cin/Cf of the shaper times the reset current into PZ.
 XMPT     PS    VKP   VDD   VDD  sky130_fd_pr__pfet_01v8     w=8   l=10  nf=8  as=1.45  ad=1.45  ps=12.9  pd=12.9   $ 8 x XMKT
-XMPA     PA    FB    PS    VDD  sky130_fd_pr__pfet_01v8_lvt w=16  l=1   nf=8  as=2.9   ad=2.9   ps=22.9  pd=22.9   $ 8 x XMKA
-XMPB     PB    IN    PS    VDD  sky130_fd_pr__pfet_01v8_lvt w=16  l=1   nf=8  as=2.9   ad=2.9   ps=22.9  pd=22.9   $ 8 x XMKB
+XMPA     PA    FB    PS    VDD  sky130_fd_pr__pfet_01v8_lvt w=32  l=1   nf=8  as=5.8   ad=5.8   ps=42.9  pd=42.9   $ 8 x XMKA
+XMPB     PB    IN    PS    VDD  sky130_fd_pr__pfet_01v8_lvt w=32  l=1   nf=8  as=5.8   ad=5.8   ps=42.9  pd=42.9   $ 8 x XMKB
 XMPDA    PA    PA    VSS   VSS  sky130_fd_pr__nfet_01v8     w=8   l=8   nf=8  as=1.45  ad=1.45  ps=12.9  pd=12.9   $ 8 x XMKDA
 XMPDB    PB    PB    VSS   VSS  sky130_fd_pr__nfet_01v8     w=8   l=8   nf=8  as=1.45  ad=1.45  ps=12.9  pd=12.9   $ 8 x XMKDB
 XMPSA    PZ    PA    VSS   VSS  sky130_fd_pr__nfet_01v8     w=8   l=8   nf=8  as=1.45  ad=1.45  ps=12.9  pd=12.9   $ 8 x XMKSA
