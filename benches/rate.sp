@@ -50,7 +50,7 @@ xtb vdd pd thr baseline anode shd hit disc arosh_testbed vdd={vdd} fast_cycles=2
 .subckt rate_chain VDD IN SHO
 xbias   VDD 0 0 ib_csa ib_shp ib_disc                       arosh_bias
 xcsa    VDD 0 0 ib_csa IN cso 0 pz                          arosh_csa
-xshaper VDD 0 0 ib_shp cso pz SHO 0 baseline                arosh_shaper
+xshaper VDD 0 0 ib_shp cso pz SHO 0 0 baseline              arosh_shaper
 xdisc   VDD 0 0 ib_disc SHO thr 0 0 0 0 0 0 disc_raw        arosh_disc
 Vthr           thr      0 1.2
 Cwire_cso      cso      0 30f

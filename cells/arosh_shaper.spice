@@ -83,8 +83,8 @@ XR2c   r2b   r2c   VSS  sky130_fd_pr__res_high_po w=4 l=25.04   $ unit
 XR2d   r2c   r2d   VSS  sky130_fd_pr__res_high_po w=4 l=25.04   $ unit
 XR2e   r2d   F2    VSS  sky130_fd_pr__res_high_po w=4 l=25.04   $ unit
 XR3    x     n2    VSS  sky130_fd_pr__res_high_po w=4 l=5.68   $ sets the pole frequency
-XC1    x     VSS   sky130_fd_pr__cap_mim_m3_1 w=77.24 l=77.24   $ 12 pF, C1/C2 above 4 Q^2 (1 + G)
-XC2    n2    F2    sky130_fd_pr__cap_mim_m3_1 w=22.15 l=22.15   $ 1 pF feedback capacitor
+XC1    x     VSS   sky130_fd_pr__cap_mim_m3_1 w=73.61 l=73.61   $ 12 pF, C1/C2 above 4 Q^2 (1 + G)
+XC2    n2    F2    sky130_fd_pr__cap_mim_m3_1 w=23.23 l=23.23   $ 1 pF feedback capacitor
 Cwire_n2 n2  VSS   10f   $ estimated wire load
 XCb2   ib2   VDD   sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47   $ 2 pF, filters the op-amp bias gate
 XOp2   VDD   VSS   PD   ib2  vr2  n2  A2  arosh_opamp
