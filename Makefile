@@ -14,7 +14,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 RTL       := rtl/arosh_seq.sv
 COSIM     := rtl/arosh_seq_cosim.sv
 
-.PHONY: setup all rtl synth channel test pytest signoff clean
+.PHONY: setup all rtl synth channel test pytest signoff oppoint clean
 
 all: setup rtl synth
 
@@ -69,6 +69,14 @@ pytest: $(VENV)/.installed
 
 signoff: all
 	signoff run signoff/arosh.toml
+
+# ----------------------------------------------------------------------------
+# Records too long for CI
+# ----------------------------------------------------------------------------
+
+# Saturation margins of the signal path at every corner, written to doc/
+oppoint: all
+	$(PYTHON) -m arosh.oppoint --out doc/operating_points.rst
 
 clean:
 	rm -rf $(BUILD)

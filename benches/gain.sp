@@ -36,7 +36,9 @@ foreach q 5 10 20 50 100 115
   meas tran peak max v(xch.sho) from=100n to=400n
   meas tran peak_time max_at v(xch.sho) from=100n to=400n
   meas tran stage1_min min v(xch.xshaper.o1) from=100n to=400n
-  meas tran cso_peak find v(xch.cso) at=200n
+  * CSO 8 ns after the pulse, where the reset's 0.3 to 0.6 us decay has
+  * taken 2 to 3 % of the step
+  meas tran cso_peak find v(xch.cso) at=110n
   let peak_mv = (peak - $baseline) * 1000
   set peak$q = "$&peak_mv"
   if $q = 10

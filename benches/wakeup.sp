@@ -41,9 +41,9 @@ xseq   vdd 0 clk rst_n pd disc shd fast_csa fast_shaper shift gate arosh_sequenc
 xdet_low  anode_low  in_low  arosh_detector
 xdet_high anode_high in_high arosh_detector
 xdet_ref  anode_ref  in_ref  arosh_detector
-xq_low    anode_low  arosh_charge charge_fc=5 arrival_ns=4300
-xq_high   anode_high arosh_charge charge_fc=5 arrival_ns=4300
-xq_ref    anode_ref  arosh_charge charge_fc=5 arrival_ns=4300
+xq_low    anode_low  arosh_charge charge_fc=5 arrival_ns=4800
+xq_high   anode_high arosh_charge charge_fc=5 arrival_ns=4800
+xq_ref    anode_ref  arosh_charge charge_fc=5 arrival_ns=4800
 Ileak     anode_low  0 dc 20n
 
 xlow  vdd 0 pd  in_low  thr baseline_low  0 0 0 0 0 fast_csa fast_shaper shift gate disc_low  hit_low  arosh_channel
@@ -62,21 +62,21 @@ Cwire_hit_ref  hit_ref       0 50f
 .control
 save v(pd) v(gate) v(fast_csa) v(fast_shaper)
 +    v(in_low) v(in_high) v(in_ref) v(xlow.sho) v(xhigh.sho) v(xref.sho)
-tran 2n 4.5u
+tran 2n 5u
 
 meas tran pd_release when v(pd)=0.9 fall=1
 meas tran gate_rise when v(gate)=0.9 rise=1
 meas tran fast_open when v(fast_csa)=0.9 fall=1
 meas tran handover when v(fast_shaper)=0.9 fall=1
 let wake = 1e6 * (gate_rise - pd_release)
-let pulse_after_gate_ns = 1e9 * (4.3e-6 - gate_rise)
+let pulse_after_gate_ns = 1e9 * (4.8e-6 - gate_rise)
 let handover_us = 1e6 * (handover - pd_release)
 echo "pulse_after_gate_ns = $&pulse_after_gate_ns"
 echo "handover_us = $&handover_us"
 
 * Reference pulse from its own baseline
-meas tran base_ref avg v(xref.sho) from=4.2u to=4.29u
-meas tran peak_ref max v(xref.sho) from=4.3u to=4.45u
+meas tran base_ref avg v(xref.sho) from=4.7u to=4.79u
+meas tran peak_ref max v(xref.sho) from=4.8u to=4.95u
 meas tran sho_ref_gate find v(xref.sho) at=$&gate_rise
 meas tran sho_ref_handover find v(xref.sho) at=$&handover
 meas tran in_ref_fast find v(in_ref) at=$&fast_open
@@ -89,8 +89,8 @@ let height_ref = peak_ref - base_ref
 meas tran sho_gate_low find v(xlow.sho) at=$&gate_rise
 meas tran sho_handover_low find v(xlow.sho) at=$&handover
 meas tran in_fast_low find v(in_low) at=$&fast_open
-meas tran base_low avg v(xlow.sho) from=4.2u to=4.29u
-meas tran peak_low max v(xlow.sho) from=4.3u to=4.45u
+meas tran base_low avg v(xlow.sho) from=4.7u to=4.79u
+meas tran peak_low max v(xlow.sho) from=4.8u to=4.95u
 let baseline_error_mv_low = 1000 * abs(sho_gate_low - sho_ref_gate)
 let handover_error_mv_low = 1000 * (sho_handover_low - sho_ref_handover)
 let in_error_fast_mv_low = 1000 * (in_fast_low - in_ref_fast)
@@ -110,8 +110,8 @@ end
 meas tran sho_gate_high find v(xhigh.sho) at=$&gate_rise
 meas tran sho_handover_high find v(xhigh.sho) at=$&handover
 meas tran in_fast_high find v(in_high) at=$&fast_open
-meas tran base_high avg v(xhigh.sho) from=4.2u to=4.29u
-meas tran peak_high max v(xhigh.sho) from=4.3u to=4.45u
+meas tran base_high avg v(xhigh.sho) from=4.7u to=4.79u
+meas tran peak_high max v(xhigh.sho) from=4.8u to=4.95u
 let baseline_error_mv_high = 1000 * abs(sho_gate_high - sho_ref_gate)
 let handover_error_mv_high = 1000 * (sho_handover_high - sho_ref_handover)
 let in_error_fast_mv_high = 1000 * (in_fast_high - in_ref_fast)

@@ -2,14 +2,136 @@
 * arosh_shaper.spice  Third-order semi-Gaussian shaper with baseline servo
 * ============================================================================
 
-* Poles from the complex-shaper table for n = 3 (real 1.263, pair 1.149 +-
-* j0.786), scaled for a 23.5 ns peak after a clean CSO step and trimmed in
-* simulation for the op-amp delay. Capacitors are twice and resistors half
-* the values a 0.9 mA shaper would use, which halves the resistor noise.
+* ----------------------------------------------------------------------------
+* Servo output stack
+* ----------------------------------------------------------------------------
+
+* Five unit devices in series, the servo's slow current divider. The body
+* effect of the upper units lowers the ratio by a few percent, unequally in
+* the PMOS and NMOS stacks, which the fast output's sink unit is sized to
+* match at the middle corner.
+.subckt arosh_servo_stack_p SUPPLY GATE OUT
+XM1    OUT   GATE  n1     SUPPLY sky130_fd_pr__pfet_01v8_lvt w=1.5 l=10 as=0.435 ad=0.435 ps=3.58 pd=3.58   $ unit of the servo's PMOS load
+XM2    n1    GATE  n2     SUPPLY sky130_fd_pr__pfet_01v8_lvt w=1.5 l=10 as=0.435 ad=0.435 ps=3.58 pd=3.58   $ unit
+XM3    n2    GATE  n3     SUPPLY sky130_fd_pr__pfet_01v8_lvt w=1.5 l=10 as=0.435 ad=0.435 ps=3.58 pd=3.58   $ unit
+XM4    n3    GATE  n4     SUPPLY sky130_fd_pr__pfet_01v8_lvt w=1.5 l=10 as=0.435 ad=0.435 ps=3.58 pd=3.58   $ unit
+XM5    n4    GATE  SUPPLY SUPPLY sky130_fd_pr__pfet_01v8_lvt w=1.5 l=10 as=0.435 ad=0.435 ps=3.58 pd=3.58   $ unit
+.ends arosh_servo_stack_p
+
+.subckt arosh_servo_stack_n SUPPLY GATE OUT
+XM1    OUT   GATE  n1     SUPPLY sky130_fd_pr__nfet_01v8_lvt w=1.5 l=10 as=0.435 ad=0.435 ps=3.58 pd=3.58   $ unit of the servo's NMOS loads
+XM2    n1    GATE  n2     SUPPLY sky130_fd_pr__nfet_01v8_lvt w=1.5 l=10 as=0.435 ad=0.435 ps=3.58 pd=3.58   $ unit
+XM3    n2    GATE  n3     SUPPLY sky130_fd_pr__nfet_01v8_lvt w=1.5 l=10 as=0.435 ad=0.435 ps=3.58 pd=3.58   $ unit
+XM4    n3    GATE  n4     SUPPLY sky130_fd_pr__nfet_01v8_lvt w=1.5 l=10 as=0.435 ad=0.435 ps=3.58 pd=3.58   $ unit
+XM5    n4    GATE  SUPPLY SUPPLY sky130_fd_pr__nfet_01v8_lvt w=1.5 l=10 as=0.435 ad=0.435 ps=3.58 pd=3.58   $ unit
+.ends arosh_servo_stack_n
+
+* ----------------------------------------------------------------------------
+* Baseline servo
+* ----------------------------------------------------------------------------
+
+* One amplifier integrates SHO - BASELINE into VR2, the reference of the
+* second op-amp. Two outputs share its pair and loads: a slow one divided by
+* 20, and a quarter one that joins in the hand-over (FAST high, PRESET low)
+* while the tail takes five times its current. Both see the same pair and
+* load offsets, so SHO steps at the end of the hand-over only by the two
+* outputs' ratio errors, and the boosted loads keep their poles above the
+* fast loop's crossover.
+
+.subckt arosh_shaper_servo VDD VSS PD IB SHO BASELINE VR2 VCL FAST PRESET
+
+* control logic
+XMpdp  pdb     PD      VDD  VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58   $ logic inverter, min size
+XMpdn  pdb     PD      VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 as=0.145 ad=0.145 ps=1.58  pd=1.58   $ logic inverter, min size
+XMpsp  presetb PRESET  VDD  VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58   $ logic inverter, min size
+XMpsn  presetb PRESET  VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 as=0.145 ad=0.145 ps=1.58  pd=1.58   $ logic inverter, min size
+
+* Hold window, from FAST rising to about 1 us after it falls. The slow
+* output is parked meanwhile, so the loads can return from the boosted
+* current without the fold's longer delay dumping charge into VR2.
+XMhfp  fastb   FAST    VDD  VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58   $ logic inverter, min size
+XMhfn  fastb   FAST    VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 as=0.145 ad=0.145 ps=1.58  pd=1.58   $ logic inverter, min size
+XMhp   hc      fastb   VDD  VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58   $ charges hc while FAST, min size
+XRh    hc      VSS     VSS  sky130_fd_pr__res_high_po w=0.35 l=1076   $ 1.07 MOhm, discharges hc after FAST
+XCh    hc      VSS     sky130_fd_pr__cap_mim_m3_1 w=26.4 l=26.4   $ 1.4 pF, 1 us with XRh to the inverter's threshold
+XMh1p  holdb   hc      VDD  VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58   $ logic inverter, min size
+XMh1n  holdb   hc      VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 as=0.145 ad=0.145 ps=1.58  pd=1.58   $ logic inverter, min size
+XMh2p  hold    holdb   VDD  VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58   $ logic inverter, min size
+XMh2n  hold    holdb   VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 as=0.145 ad=0.145 ps=1.58  pd=1.58   $ logic inverter, min size
+
+* join = FAST and not PRESET, the fast output's window
+XMjp1  joinb   FAST    VDD  VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58   $ NAND, min size
+XMjp2  joinb   presetb VDD  VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58   $ NAND, min size
+XMjn1  joinb   FAST    jn    VSS  sky130_fd_pr__nfet_01v8  w=1    l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58   $ NAND, min size
+XMjn2  jn      presetb VSS  VSS  sky130_fd_pr__nfet_01v8  w=1    l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58   $ NAND, min size
+XMjip  join    joinb   VDD  VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58   $ logic inverter, min size
+XMjin  join    joinb   VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 as=0.145 ad=0.145 ps=1.58  pd=1.58   $ logic inverter, min size
+
+* sense isolation
+XRsn   SHO   sns   VSS  sky130_fd_pr__res_high_po w=1 l=17   $ 5 kOhm, keeps the pair's 2 pF off the op-amp output, pole above 10 MHz
+
+* input pair
+XMst   stail IB    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=1.6 l=8 as=0.464 ad=0.464 ps=3.78 pd=3.78   $ 1 uA tail, a tenth of XMpb
+XMsbt  sbt   IB    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=6.4 l=8 as=1.86 ad=1.86 ps=13.4 pd=13.4   $ 4 uA more in the hand-over
+XMsbs  stail joinb sbt  VDD  sky130_fd_pr__pfet_01v8  w=2    l=0.15 as=0.58  ad=0.58  ps=4.58  pd=4.58   $ boost switch
+XMsa   sbn   BASELINE stail VDD  sky130_fd_pr__pfet_01v8_lvt w=60 l=5 nf=4 as=13 ad=8.7 ps=91.7 pd=61.2   $ weak inversion, 300 um2 for offset
+XMsb   san   sns      stail VDD  sky130_fd_pr__pfet_01v8_lvt w=60 l=5 nf=4 as=13 ad=8.7 ps=91.7 pd=61.2   $ matched to XMsa
+
+* NMOS loads, unit 1.5/10 low Vt
+XMsc   san   san   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=6 l=10 nf=4 as=1.3 ad=0.87 ps=10.7 pd=7.16   $ 0.5 uA diode, four units
+XMsm   skm   san   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=6 l=10 nf=4 as=1.3 ad=0.87 ps=10.7 pd=7.16   $ folds the sense side to PMOS
+XMsk   spm   stail skm  VSS  sky130_fd_pr__nfet_01v8_lvt w=6 l=2  nf=2 as=1.74 ad=0.87 ps=13.2 pd=6.58   $ cascode, holds XMsm's drain near san
+XMsd   sbn   sbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=6 l=10 nf=4 as=1.3 ad=0.87 ps=10.7 pd=7.16   $ 0.5 uA diode, four units
+
+* PMOS load, unit 1.5/10 low Vt
+XMsp   spm   spm   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=6 l=10 nf=4 as=1.3 ad=0.87 ps=10.7 pd=7.16   $ 0.5 uA diode, four units
+
+* Slow output, one stack against the loads' four units in parallel, a ratio
+* of 20 at the loads' current density
+Xslowp VDD   spm   sout arosh_servo_stack_p
+Xslown VSS   sbn   sout arosh_servo_stack_n
+
+* fast output, one unit against the loads' four
+XMfq   fout  spm   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5 l=10 as=0.435 ad=0.435 ps=3.58 pd=3.58   $ quarter of XMsp
+XMfe   fout  sbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=1.56 l=10 as=0.452 ad=0.452 ps=3.7 pd=3.7   $ 4 % over a quarter, centres the fast balance on the stack's
+
+* Power-down. Each load gate is parked at the far rail, where its diode
+* conducts hard at wake-up and returns it to its operating point within
+* 0.2 us. Parked at the near rail, the 0.5 uA of the pair took about 3 us
+* at ss_cold to pull it there.
+XMsoffa san  pdb   VDD  VDD  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ parks the NMOS load gates at VDD
+XMsoffb sbn  pdb   VDD  VDD  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ as XMsoffa
+XMsoffp spm  PD    VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ parks the PMOS load gate at VSS
+
+* Integrator. While the CSA switch is closed, PRESET holds VR2 at vcl,
+* within a few mV of its operating point, because the servo's current
+* could not charge it from zero within the FAST window.
+XCint  VR2   VSS   sky130_fd_pr__cap_mim_m3_1 w=63 l=63   $ 8 pF, about 2 us slow and 0.1 us fast
+XMpre  VR2   PRESET VCL VSS  sky130_fd_pr__nfet_01v8  w=1    l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58   $ preset switch, min L
+
+* slow output switch, parked on VCL in the hold window
+XMs2n  sout  holdb VR2  VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ small, little charge on the integrator
+XMs2p  sout  hold  VR2  VDD  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ small, little charge on the integrator
+XMs3n  sout  hold  VCL  VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ parks the slow output near VR2
+
+* Switch into the integrator, closed in the hand-over while FAST is high
+* and PRESET low. Open, it parks the fast output on VCL, whose divider
+* takes its net current, so the output's drain does not float to a rail
+* and dump its charge into VR2 when the switch closes.
+XMt2n  fout  join  VR2  VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ small, little charge on the integrator
+XMt2p  fout  joinb VR2  VDD  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ small, little charge on the integrator
+XMt3n  fout  joinb VCL  VSS  sky130_fd_pr__nfet_01v8  w=1    l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58   $ parks the output near vr2
+
+.ends arosh_shaper_servo
 
 * ----------------------------------------------------------------------------
 * Core with each op-amp output split from its feedback and load network
 * ----------------------------------------------------------------------------
+
+* Poles from the complex-shaper table for n = 3 (real 1.263, pair 1.149 +-
+* j0.786), scaled for a 23.5 ns peak after a clean CSO step and trimmed in
+* simulation for the op-amp delay. Capacitors are twice and resistors half
+* the values a 0.9 mA shaper would use, which halves the resistor noise.
 
 .subckt arosh_shaper_core VDD VSS PD IB IN PZ OUT FAST PRESET BASELINE A1 F1 A2 F2
 
@@ -18,16 +140,6 @@ XMpdp  pdb   PD    VDD  VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15 as=0.29  ad=
 XMpdn  pdb   PD    VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 as=0.145 ad=0.145 ps=1.58  pd=1.58   $ logic inverter, min size
 XMfsp  fastb FAST  VDD  VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58   $ logic inverter, min size
 XMfsn  fastb FAST  VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 as=0.145 ad=0.145 ps=1.58  pd=1.58   $ logic inverter, min size
-XMpsp  presetb PRESET VDD VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58   $ logic inverter, min size
-XMpsn  presetb PRESET VSS VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 as=0.145 ad=0.145 ps=1.58  pd=1.58   $ logic inverter, min size
-
-* join = FAST and not PRESET, the full servo output's window
-XMjp1  joinb FAST    VDD  VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58   $ NAND, min size
-XMjp2  joinb presetb VDD  VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58   $ NAND, min size
-XMjn1  joinb FAST    jn   VSS  sky130_fd_pr__nfet_01v8  w=1    l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58   $ NAND, min size
-XMjn2  jn    presetb VSS  VSS  sky130_fd_pr__nfet_01v8  w=1    l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58   $ NAND, min size
-XMjip  join  joinb   VDD  VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58   $ logic inverter, min size
-XMjin  join  joinb   VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 as=0.145 ad=0.145 ps=1.58  pd=1.58   $ logic inverter, min size
 XMoffp IB    pdb   VDD  VDD  sky130_fd_pr__pfet_01v8  w=2    l=0.15 as=0.58  ad=0.58  ps=4.58  pd=4.58   $ pulls PMOS bias gate to VDD
 XMoffn nb    PD    VSS  VSS  sky130_fd_pr__nfet_01v8  w=1    l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58   $ pulls NMOS bias gate to VSS
 
@@ -69,8 +181,8 @@ XMvfp  vd    fastb vr1  VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15 as=0.29  ad=
 
 * stage 1, active CR-RC, real pole
 XCin   IN    PZ    sky130_fd_pr__cap_mim_m3_1 w=44.51 l=44.51   $ 4 pF, the CR, a low Rf1 for low noise
-XCf1   PZ    F1    sky130_fd_pr__cap_mim_m3_1 w=28.94 l=28.94   $ 1.7 pF, gain Cin/Cf1, the one trim for the shaper gain
-XRf1   PZ    F1    VSS  sky130_fd_pr__res_high_po w=2 l=34.98   $ 4.9 kOhm, with Cf1 the real pole
+XCf1   PZ    F1    sky130_fd_pr__cap_mim_m3_1 w=27.14 l=27.14   $ 1.5 pF, gain Cin/Cf1, the one trim for the shaper gain
+XRf1   PZ    F1    VSS  sky130_fd_pr__res_high_po w=2 l=39.8    $ 5.6 kOhm, with Cf1 the real pole
 Cwire_n1 PZ  VSS   10f   $ estimated wire load
 XCb1   ib1   VDD   sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47   $ 2 pF, filters the op-amp bias gate
 XOp1   VDD   VSS   PD   ib1  vr1  PZ  A1  arosh_opamp
@@ -128,71 +240,7 @@ XMboffo BASELINE PD VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 as=0.122 ad
 * Baseline servo
 * ----------------------------------------------------------------------------
 
-* One amplifier integrates SHO - BASELINE into vr2, the reference of the
-* second op-amp. Its pair and loads run at microamps, so they are at their
-* operating points within the FAST window. Two output mirrors share the
-* pair: a slow one divided by 20 that is always connected, and a full one
-* that joins through a T-switch while FAST is high. Both see the same pair
-* and load offsets, so SHO does not step when the full mirror lets go.
-
-* sense isolation
-XRsn   OUT   sns   VSS  sky130_fd_pr__res_high_po w=1 l=67   $ 20 kOhm, keeps the servo gates off the op-amp output
-
-* Input pair. Its nodes start at the rails after power-down, and on 1 uA
-* the PMOS load gate needs about 3 us at ss_cold to reach its operating
-* point, so the tail takes 2 uA more while PRESET holds vr2 anyway. A
-* larger boost left the load gates too far to return within the hand-over.
-XMst   stail IB    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=1.6 l=8 as=0.464 ad=0.464 ps=3.78 pd=3.78   $ 1 uA tail, a tenth of XMpb
-XMsbt  sbt   IB    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=3.2 l=8 as=0.928 ad=0.928 ps=6.98 pd=6.98   $ 2 uA more while PRESET
-XMsbs  stail presetb sbt VDD  sky130_fd_pr__pfet_01v8  w=2    l=0.15 as=0.58  ad=0.58  ps=4.58  pd=4.58   $ boost switch
-XMsa   sbn   BASELINE stail VDD  sky130_fd_pr__pfet_01v8_lvt w=60 l=5 nf=4 as=13 ad=8.7 ps=91.7 pd=61.2   $ weak inversion, 300 um2 for offset
-XMsb   san   sns      stail VDD  sky130_fd_pr__pfet_01v8_lvt w=60 l=5 nf=4 as=13 ad=8.7 ps=91.7 pd=61.2   $ matched to XMsa
-
-* NMOS loads, unit 1.5/10 low Vt
-XMsc   san   san   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=6 l=10 nf=4 as=1.3 ad=0.87 ps=10.7 pd=7.16   $ 0.5 uA diode, four units
-XMsm   skm   san   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=6 l=10 nf=4 as=1.3 ad=0.87 ps=10.7 pd=7.16   $ folds the sense side to PMOS
-XMsk   spm   stail skm  VSS  sky130_fd_pr__nfet_01v8_lvt w=6 l=2  nf=2 as=1.74 ad=0.87 ps=13.2 pd=6.58   $ cascode, holds XMsm's drain near san
-XMsd   sbn   sbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=6 l=10 nf=4 as=1.3 ad=0.87 ps=10.7 pd=7.16   $ 0.5 uA diode, four units
-
-* PMOS load, unit 1.5/10 low Vt
-XMsp   spm   spm   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=6 l=10 nf=4 as=1.3 ad=0.87 ps=10.7 pd=7.16   $ 0.5 uA diode, four units
-
-* Slow output, five units in series against four in parallel, a ratio of
-* 20 at the loads' current density
-XMsq1  vr2   spm   sq1  VDD  sky130_fd_pr__pfet_01v8_lvt  w=1.5 l=10 as=0.435 ad=0.435 ps=3.58 pd=3.58   $ 25 nA source finger, unit
-XMsq2  sq1   spm   sq2  VDD  sky130_fd_pr__pfet_01v8_lvt  w=1.5 l=10 as=0.435 ad=0.435 ps=3.58 pd=3.58   $ unit
-XMsq3  sq2   spm   sq3  VDD  sky130_fd_pr__pfet_01v8_lvt  w=1.5 l=10 as=0.435 ad=0.435 ps=3.58 pd=3.58   $ unit
-XMsq4  sq3   spm   sq4  VDD  sky130_fd_pr__pfet_01v8_lvt  w=1.5 l=10 as=0.435 ad=0.435 ps=3.58 pd=3.58   $ unit
-XMsq5  sq4   spm   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt  w=1.5 l=10 as=0.435 ad=0.435 ps=3.58 pd=3.58   $ unit
-XMse1  vr2   sbn   se1  VSS  sky130_fd_pr__nfet_01v8_lvt w=1.5 l=10 as=0.435 ad=0.435 ps=3.58 pd=3.58   $ 25 nA sink finger, unit
-XMse2  se1   sbn   se2  VSS  sky130_fd_pr__nfet_01v8_lvt w=1.5 l=10 as=0.435 ad=0.435 ps=3.58 pd=3.58   $ unit
-XMse3  se2   sbn   se3  VSS  sky130_fd_pr__nfet_01v8_lvt w=1.5 l=10 as=0.435 ad=0.435 ps=3.58 pd=3.58   $ unit
-XMse4  se3   sbn   se4  VSS  sky130_fd_pr__nfet_01v8_lvt w=1.5 l=10 as=0.435 ad=0.435 ps=3.58 pd=3.58   $ unit
-XMse5  se4   sbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=1.5 l=10 as=0.435 ad=0.435 ps=3.58 pd=3.58   $ unit
-
-* full output, the loads' own size
-XMfq   fqd   spm   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=6 l=10 nf=4 as=1.3 ad=0.87 ps=10.7 pd=7.16   $ 0.5 uA source, matched to XMsp
-XMfe   fed   sbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=6 l=10 nf=4 as=1.3 ad=0.87 ps=10.7 pd=7.16   $ 0.5 uA sink, matched to XMsd
-
-* power-down
-XMsoffa san  PD    VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ pulls the load gates to VSS
-XMsoffb sbn  PD    VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ as XMsoffa
-XMsoffp spm  pdb   VDD  VDD  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ pulls the PMOS load gate to VDD
-
-* Integrator. While the CSA switch is closed, PRESET holds vr2 at vcl,
-* within a few mV of its operating point, because the servo's current
-* could not charge 8 pF from zero within the FAST window.
-XCint  vr2   VSS   sky130_fd_pr__cap_mim_m3_1 w=63 l=63   $ 8 pF, about 2 us slow and 0.1 us fast
-XMpre  vr2   PRESET vcl VSS  sky130_fd_pr__nfet_01v8  w=1    l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58   $ preset switch, min L
-
-* T-switch into the integrator, closed in the hand-over while FAST is high
-* and PRESET low. The full output's drains are switched, so its current
-* stops rather than flowing into vcl, and the middle node is held at vcl.
-XMt1p  fqd   joinb fmid VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58   $ source switch, min L
-XMt1n  fed   join  fmid VSS  sky130_fd_pr__nfet_01v8  w=1    l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58   $ sink switch, min L
-XMt2n  fmid  join  vr2  VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ small, little charge on the integrator
-XMt2p  fmid  joinb vr2  VDD  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ small, little charge on the integrator
-XMt3n  fmid  joinb vcl  VSS  sky130_fd_pr__nfet_01v8  w=1    l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58   $ holds the middle node near vr2
+Xservo VDD   VSS   PD   IB   OUT  BASELINE vr2 vcl FAST PRESET arosh_shaper_servo
 
 .ends arosh_shaper_core
 

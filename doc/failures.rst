@@ -158,17 +158,17 @@ down-counter for all states (143 cells), the bench starts at its operating
 point with short FAST and SETTLE counts, and it runs 1.9 us at a 1 ns step,
 about 13 minutes at tt (power).
 
-1.19 Baseline servo dead after power-down (open)
-------------------------------------------------
-The shaper's slow servo runs on 5 to 24 nA, and its internal nodes carry
-about 1 pF each, so after power-down they need tens of us to reach their
-operating points while the servo output floats. At ss_cold SHO stayed at
+1.19 Baseline servo dead after power-down
+-----------------------------------------
+The shaper's slow servo ran on 5 to 24 nA, and its internal nodes carry
+about 1 pF each, so after power-down they needed tens of us to reach their
+operating points while the servo output floated. At ss_cold SHO stayed at
 0.64 to 0.88 V after the wake-up, the comparator stayed high and the channel
 never armed (wakeup at ss_cold, commit 78f256d). A short FAST window from
-the operating point leaves 1.7 to 2.3 mV of drift at ss_cold, which moves
+the operating point left 1.7 to 2.3 mV of drift at ss_cold, which moved
 the placed threshold in double_pulse and walk (whole run of commit
-3bdcf2a). A servo whose internal nodes run on microamps woke correctly at tt
-but made the shaper five times noisier, so it was not kept (doc/attempts).
+3bdcf2a). The servo was rebuilt on one microamp amplifier with a slow and a
+fast output (notes 1.25 to 1.31).
 
 1.20 Comparator trim asymmetry
 ------------------------------
@@ -183,11 +183,142 @@ A `save` of the shaper output placed before the .noise analysis suppressed
 the per-device noise vectors, and the noise bench failed with "no data saved
 for Noise analysis". The save now follows the noise analysis.
 
-1.22 Re-arming testbench rate at ff_hot
+1.22 Lost pulse at ff_hot in the re-arming testbench
+----------------------------------------------------
+The re-arming sweep sends a 20 fC and a 3 fC pulse every 450 ns. At ff_hot
+no pulse reached SHO after 11 us and the last check pulse gave no hit
+(rearm at ff_hot, whole run of commit 3bdcf2a). This was first put down to
+the bench's rate. The cause was the CSA reset: a lone weak-inversion device
+whose current levels off at a few nA, so the train held CSO at its rail. The
+reset is now a transconductor with a current limit of 84 to 180 nA (note
+1.23), and the same bench gives the last hit at every corner.
+
+1.23 CSA reset stopping at a few nA
+-----------------------------------
+The reset device ran in weak inversion at 1/19 of its replica's W/L, and CSO
+railed at 1.7, 4.7 and 12.5 nA of detector current (ss_cold, tt, ff_hot,
+DC sweeps of the first landing's schematic). The replica did not track it
+over corners, and a pull-up leaked 10.6 nA into its sink at ff_hot. The
+reset is now a symmetric PMOS transconductor comparing the output with IN,
+whose tail (84, 121 and 180 nA) is its current limit, with a copy of eight
+units that sources the pole-zero cancellation current into the shaper's
+summing node.
+
+1.24 Transconductor reset details
+---------------------------------
+Four things were met while the reset was sized (csa_loop, gain and rate at
+the three corners, and scratch decks of the CSA).
+
+* With the pair's wells on their common source, the copy's gate-to-bulk
+  capacitance coupled the output to IN, which added about 7 % to Cf and
+  moved the gain by 1.6 % at 50 nA. The wells are on VDD.
+* The common source moves with half the output swing and injected charge
+  into IN through the IN-side devices' Cgs. At L 4 this cost 7 % of gain;
+  the pair is now L 1.
+* A plain five-transistor OTA, with one drain on a diode and the other on
+  IN, had 9 to 17 mV of systematic offset. Both drains now sit on NMOS
+  diodes (about 1 mV).
+* Minimum-length pull-ups on the filtered bias gates leaked 20 to 45 nA at
+  ff_hot, 24 to 48 mV across 1.07 MOhm, which stepped IN by 1.3 mV when
+  FAST opened. They are L 1. The cascode gates, pulled to VDD in
+  power-down, slewed on 6.6 uA into 5.5 pF and left IN unsettled until
+  1.3 us after release at ss_cold; their filters are now 4.3 MOhm with
+  1 pF. Less degeneration on the fold mirror, tried for headroom, raised
+  its noise by 60 %, so the mirror became low-threshold devices instead.
+
+1.25 Integrator on the reference string
 ---------------------------------------
-The re-arming sweep sends a 20 fC and a 3 fC pulse every 450 ns. At ff_hot,
-where the reset decay is 2.1 us, this pile-up held the CSA output at its
-limit, and after 11 us no pulse reached SHO, so the last check pulse gave no
-hit (rearm at ff_hot, whole run of commit 3bdcf2a, and a scratch copy with
-waveforms). The sequencer did not hang. The bench's pulses need wider
-spacing or a smaller first pulse, which is still open.
+The servo's integrator sat on the string tap vtap, so that the string's
+noise cancelled at SHO. A charge of 10 fC into vr2 moved vr1 by twice as
+much as vr2 in the same direction, because the string restores vtap and
+vr1 only through tens of kOhm, and SHO = 6 vr2 - 5 vr1 then moved against
+the servo. The loop recovered with about 3.5 us, and a woken channel sat
+3.4 mV off the settled one at GATE (scratch deck of a charge step into vr2,
+and wakeup at tt). The same coupling lifted small pulses by about 6 % and
+made the first landing's gain fall with amplitude (2.7 % at 115 fC). The
+integrator is now on VSS, and vr1 is filtered by 1 MOhm and 5 pF instead of
+being cancelled, with the filter bypassed while FAST is high.
+
+1.26 Servo integrator starting from zero
+----------------------------------------
+With the integrator on VSS, vr2 starts at zero after power-down and the
+servo's microamp cannot charge it to 0.68 V within the FAST window. PRESET,
+driven by FAST_CSA, now holds vr2 at a divider tap set at its operating
+point. The divider was raised to 24 uA, because at 9.7 uA it charged vr1
+and the preset 20 pF with 0.46 us at ss_cold and was still 10 mV short
+when the CSA switch opened (scratch wake-up decks at ss_cold).
+
+1.27 Servo loads slow out of power-down
+---------------------------------------
+The servo's PMOS load gate was pulled to VDD in power-down and its 0.5 uA
+needed about 3 us at ss_cold to pull it to its operating point, so the
+servo could only sink at the hand-over and SHO sat 20 mV low (scratch
+wake-up deck at ss_cold). Each load gate is now parked at the far rail, from
+where its own diode returns it within 0.2 us.
+
+1.28 Tail boost at the hand-over
+--------------------------------
+Raising the servo's tail current during PRESET, and later during the
+hand-over, sped up the loads, but on return to 1 uA the PMOS load gate
+swung 100 to 560 mV back. The fold's longer delay dumped charge into vr2
+through the slow output, and SHO moved 10 to 20 mV after FAST fell (scratch
+wake-up decks at tt and ff_hot). A kick device on the same gate overdrove
+the preset instead. The servo now runs at a constant 1 uA, and the fast
+output's speed comes from a smaller integrator and a longer hand-over.
+
+1.29 Separate fast and slow servo amplifiers
+--------------------------------------------
+A fast servo amplifier of its own, beside the slow one, left SHO stepping by
+4.2 mV sigma at FAST fall under mismatch, because the two offsets differ; a
+correction pair sensing the slow output current cut the step to 6.6 mV sigma
+only after an integrating version ran away during the wake-up (scratch
+mismatch decks at tt). Both outputs now share one pair and its loads, and
+both are built of the same five-unit stack, so their equilibria agree.
+
+1.30 Fast output ringing and charge dumps
+-----------------------------------------
+A fast output of the loads' full size put the loop crossover near 2.4 MHz at
+ff_hot, above the loads' poles on 0.5 uA, and SHO rang by 80 mV at the
+hand-over. Its drains, switched open while idle, floated to the rails and
+dumped their charge into vr2 when they joined (SHO +250 mV at ff_hot). The
+fast output is now four stacks, a fifth of the loads, parked on a divider
+tap while idle, and the sense resistor was cut from 20 to 5 kOhm (scratch
+wake-up decks).
+
+1.31 Baseline pin buffer
+------------------------
+The first pin buffer latched at VDD, its output mirrors being on the wrong
+sides, and after power-down the pin took 2.5 us to slew down from VDD.
+The source output now comes from the pin side through the fold, and the pin
+is pulled to VSS in power-down. The servo compares SHO with the pin itself,
+so the buffer's offset and its VDD drift cancel in the threshold.
+
+1.32 Shaper undershoot
+----------------------
+After 100 fC the shaper alone undershot by 1.2 to 1.5 % about 70 ns after
+the peak, which the rate row holds under 1 % (rate, first run of the
+transconductor reset, and an ideal 200 mV step into the shaper). The
+biquad's Q was lowered from 0.60 to 0.55 by C2 of 1.1 pF and C1 of 10.9 pF;
+the undershoot after 100 fC fell to 0.3 to 0.5 % (scratch pulse deck at tt).
+
+1.33 Comparator offset and lift margin
+--------------------------------------
+Eight attempts were met while the comparator was resized on the real bias
+(disc_window and disc_lift at the three corners, and scratch sweeps).
+
+* Wider loads at the same L and current sat in moderate inversion, so the
+  offset stayed at 3.8 mV and the delay grew by 0.7 ns. Longer or narrower
+  loads pushed the high side above the pair's saturation limit at ff_hot
+  (about 0.77 V) and the window collapsed to 1 to 22 mV. The loads stay at
+  L 0.6 with W/L 15.
+* Without the floor clamps the delay difference reached 3.9 ns at ss_cold.
+  A floor replica at another L than its partner broke corner tracking (ss
+  window 44 mV, ff window 24 to 27 mV), so the replicas keep their
+  partner's L.
+* Regular-threshold loads were 1.5 ns slower, and a regular PMOS pair needs
+  about 1.3 V of Vsg, so only low-threshold devices are used.
+* Trimming negative codes on X1 was asymmetric (+12.5 and -16.3 mV). Both
+  signs now act on X2.
+* The first lift bench clipped the lift at ff_hot at the end of its ramp; it
+  now reads the lifted trip only after SHIFT settles, so a lift beyond the
+  ramp fails.

@@ -91,13 +91,13 @@ module arosh_seq (
         gate_next  = 1'b0;
       end
 
-      // The shaper's fast servo stays on for a quarter of cfg_fast after the
-      // CSA switch opens, so that it absorbs the step of the reset taking
-      // over the detector's leakage.
+      // The shaper's fast servo stays on for half of cfg_fast after the CSA
+      // switch opens, so that it absorbs the step of the reset taking over
+      // the detector's leakage and the error of the servo's preset.
       FAST: begin
         if (last) begin
           state_next = HANDOVER;
-          count_next = {2'd0, cfg_fast[8:2]};
+          count_next = {1'd0, cfg_fast[8:1]};
         end else begin
           count_next = count - 9'd1;
         end
