@@ -93,7 +93,7 @@ Xslown VSS   sbn   sout arosh_servo_stack_n
 
 * fast output, one unit against the loads' four
 XMfq   fout  spm   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5 l=10 as=0.435 ad=0.435 ps=3.58 pd=3.58   $ quarter of XMsp
-XMfe   fout  sbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=1.56 l=10 as=0.452 ad=0.452 ps=3.7 pd=3.7   $ 4 % over a quarter, centres the fast balance on the stack's
+XMfe   fout  sbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=1.53 l=10 as=0.444 ad=0.444 ps=3.64 pd=3.64   $ 2 % over a quarter, centres the fast balance on the stack's
 
 * Power-down. Each load gate is parked at the far rail, where its diode
 * conducts hard at wake-up and returns it to its operating point within

@@ -16,13 +16,24 @@ below its own hysteresis, and re-arms it after a programmable lockout.
  +------------+  IB_CSA IB_SHP IB_DISC               +--------------+
  | arosh_bias |------------------------------+       |  arosh_seq   |
  +------------+                              |       +--------------+
-                                             v        FAST SHIFT GATE    ^ DISC
+                                             v    FAST_CSA FAST_SHAPER SHIFT GATE  ^ DISC
  IN   +-----------+  CSO  +--------------+  SHO  +------------+   |   |   |      |
  ---->| arosh_csa |------>| arosh_shaper |------>| arosh_disc |---+---+---+------+
- 30pF +-----------+       | 2 x          |       +------------+        |
-      ^ FAST              | arosh_opamp  |        ^ THR  ^ TRIM[4:0]   +--> latch, AND2 --> HIT
+ 30pF +-----------+  PZ   | 2 x          |       +------------+        |
+      ^ FAST_CSA  ------->| arosh_opamp  |        ^ THR  ^ TRIM[4:0]   +--> latch, AND3 --> HIT
                           +--------------+
+                           ^ FAST_SHAPER  |
+                                          +--> BASELINE (reference of THR)
 ```
+
+The CSA's reset is a current-limited transconductor, and a copy of it
+eight times larger feeds the shaper's summing node (PZ), which cancels the
+reset's pole. A baseline servo holds SHO at the BASELINE pin, and the
+threshold is set on THR against that pin, so the supply moves both
+together. After power-down the sequencer closes the CSA's switch for
+cfg_fast cycles (FAST_CSA) and keeps the servo's fast output for half as
+long again (FAST_SHAPER), so that the servo absorbs the step of the reset
+taking over the detector's leakage.
 
 The analog blocks are hand-written SPICE on the kit's devices in `cells/`,
 the sequencer is SystemVerilog in `rtl/`, and the testbenches are plain
@@ -30,10 +41,43 @@ ngspice decks in `benches/`. In the channel testbenches the sequencer runs as
 RTL in Icarus through ngspice's d_cosim, and in the power testbench as its
 synthesised netlist of sky130_fd_sc_hd cells.
 
-## 1 Set-up
+## 1 Ports
+
+The analog top `arosh_channel` has the ports below, in subcircuit order.
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| VDD, VSS | supply | 1.7 to 1.9 V | Supply and ground |
+| PD | in | logic | Power-down, high active; also to the sequencer's pd |
+| IN | in | about VDD - 0.8 V | Detector anode, 30 pF; negative charge |
+| THR | in | BASELINE + threshold | Comparator threshold, set by a DAC referred to BASELINE; 12 mV above the armed trip point is the specified threshold |
+| BASELINE | out | 0.195 VDD, buffered, up to about 10 pF | Baseline reference, equal to the shaper's rest level within the servo's offset |
+| TRIM0 to TRIM4 | in | logic | Threshold trim, sign and magnitude, TRIM4 the sign, about 1 mV a step at tt |
+| FAST_CSA | in | logic, from fast_csa | Closes the CSA's switch and presets the servo after power-down |
+| FAST_SHAPER | in | logic, from fast_shaper | The servo's fast output, and the bypass of the reference filter |
+| SHIFT | in | logic, from shift | Moves the comparator window from 3:3 to 4:2 |
+| GATE | in | logic, from gate | Arms HIT |
+| DISC | out | logic | Raw comparator output, to the sequencer's disc |
+| HIT | out | logic | DISC and GATE, leading edge carries the time |
+
+The sequencer `arosh_seq` has the ports below.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk, rst_n | in | 100 MHz clock, asynchronous active-low reset |
+| pd | in | Power-down; forces SLEEP at once, release synchronised |
+| disc | in | Comparator output, through two flip-flops |
+| cfg_fast[8:0] | in | Cycles of FAST after PD release (default 200); the hand-over lasts half as many more |
+| cfg_settle[8:0] | in | Cycles of low DISC before arming (default 100) |
+| cfg_lockout[5:0] | in | Cycles of low DISC between reset and re-arming (default 10) |
+| cfg_shd | in | 1 moves the window after a hit (default) |
+| fast_csa, fast_shaper | out | FAST and FAST plus the hand-over |
+| shift, gate | out | Window shift and HIT enable; gate falls after 100 cycles of high disc in FIRED |
+
+## 2 Set-up
 
 Two commands do all the set-up on a machine with the tools listed in
-section 4. The first builds everything and runs the channel at the typical
+section 5. The first builds everything and runs the channel at the typical
 corner, printing its hits. The second runs the tests and the sign-off.
 
 ```
@@ -44,7 +88,7 @@ make test
 `make test` runs pytest on the measurement code and then
 `signoff run signoff/arosh.toml`. `.ci/run` calls it on every landing.
 
-## 2 Sign-off
+## 3 Sign-off
 
 `signoff` is a tool the project needs: it runs every testbench at the
 corners of the specification and holds each figure to its limit. Only a
@@ -52,7 +96,11 @@ verdict of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure
 is on the list in `signoff/pending`, which also names every part of the
 specification that is not built yet. A release is not cut while it is open.
 
-## 3 Results
+Records too long for CI are make targets whose results are committed:
+`make oppoint` writes the saturation margins of the signal path at every
+corner to doc/operating_points.rst.
+
+## 4 Results
 
 The table below gives every row of the specification and of the project at
 each corner, from `signoff run signoff/arosh.toml` on the tree of commit
@@ -109,14 +157,14 @@ rest (the noise bench's shares). The gain is 7.86 mV/fC, 0.5 % under the planned
 9.3 ns at ss_cold against the planned 11.1 ns, of which 8.0 ns is the shaped
 edge and 1.4 ns the comparator.
 
-## 4 Tools
+## 5 Tools
 
 ngspice 45 with d_cosim and Icarus Verilog 13 (libvvp), Yosys with
 read_slang, GNU Make, Python 3 with venv, and the SKY130 PDK in `$PDK_ROOT`
 (default `/opt/pdk`). `make setup` creates `build/venv` with the packages of
 `requirements.txt`.
 
-## 5 Repository
+## 6 Repository
 
 The directories are listed below.
 
