@@ -18,9 +18,9 @@ XMoffo n1    PD    VSS  VSS  sky130_fd_pr__nfet_01v8  w=1    l=0.15 as=0.29  ad=
 * Bias mirror
 * ----------------------------------------------------------------------------
 
-XMb    IB    IB    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=4   l=1   nf=2  as=1.16 ad=0.58 ps=9.16 pd=4.58   $ 10 uA diode, low Vt keeps IB above 0.6 V
-XMtail tail  IB    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=144 l=1   nf=72 as=21.5 ad=20.9 ps=169  pd=165    $ 72 fingers, about 285 uA, pair gm sets the noise
-XMsrc  OUT   IB    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=128 l=1   nf=64 as=19.1 ad=18.6 ps=151  pd=147    $ 64 fingers, about 280 uA, pulls OUT up into 1.3 pF
+XMb    IB    IB    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=6   l=1   nf=3  as=1.16 ad=0.87 ps=9.16 pd=6.87   $ 10 uA diode, low Vt keeps IB above 0.6 V
+XMtail tail  IB    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=216 l=1   nf=108 as=31.6 ad=31.3 ps=248 pd=247   $ 108 fingers, about 285 uA, wide for Vds room at ss_cold
+XMsrc  OUT   IB    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=192 l=1   nf=96 as=28.1 ad=27.8 ps=221 pd=220    $ 96 fingers, about 280 uA, pulls OUT up into 1.3 pF
 
 * ----------------------------------------------------------------------------
 * Input stage
@@ -31,8 +31,8 @@ XMsrc  OUT   IB    VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=128 l=1   nf=64 as=19
 * with INN near 0 V and the op-amp latches low at ff_hot.
 XM1    mir   INN   tail tail sky130_fd_pr__pfet_01v8_lvt w=240 l=0.5 nf=16 as=39.1 ad=34.8 ps=275 pd=245  $ near weak inversion, gm about 1.85 mS at 143 uA
 XM2    n1    INP   tail tail sky130_fd_pr__pfet_01v8_lvt w=240 l=0.5 nf=16 as=39.1 ad=34.8 ps=275 pd=245  $ matched to XM1
-XM3    mir   mir   VSS  VSS  sky130_fd_pr__nfet_01v8  w=24   l=1.5  nf=2 as=6.96 ad=3.48 ps=49.2 pd=24.6   $ overdrive about 0.25 V, gm 0.7 of the pair
-XM4    n1    mir   VSS  VSS  sky130_fd_pr__nfet_01v8  w=24   l=1.5  nf=2 as=6.96 ad=3.48 ps=49.2 pd=24.6   $ matched to XM3
+XM3    mir   mir   VSS  VSS  sky130_fd_pr__nfet_01v8  w=36   l=1.5  nf=3 as=6.96 ad=6.96 ps=49.2 pd=49.2   $ overdrive about 0.2 V, low enough for the pair's Vds at ff_hot
+XM4    n1    mir   VSS  VSS  sky130_fd_pr__nfet_01v8  w=36   l=1.5  nf=3 as=6.96 ad=6.96 ps=49.2 pd=49.2   $ matched to XM3
 
 * ----------------------------------------------------------------------------
 * Output stage and compensation

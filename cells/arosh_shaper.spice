@@ -152,16 +152,18 @@ XMn2   ib2   nb    VSS  VSS  sky130_fd_pr__nfet_01v8  w=4 l=2  as=1.16  ad=1.16 
 
 * reference string
 * vr1 is a VDD divider, so it holds its ratio over process and temperature.
-* Its 24 uA settle vr1 and the preset of vr2 within the FAST window.
+* Its 26 uA settle vr1 and the preset of vr2 within the FAST window. At
+* 0.465 VDD the op-amps' input pairs keep their Vds at ff_hot and op-amp 1's
+* tail at ss_cold.
 * A 1 MOhm filter with 5 pF keeps the divider's noise out of the shaper
 * band. It is bypassed while FAST is high, so vr1 has settled by the
 * hand-over.
 XMvr   vtop  PD    VDD  VDD  sky130_fd_pr__pfet_01v8  w=16   l=0.15 as=4.64  ad=4.64  ps=32.6  pd=32.6   $ PD switch, Ron about 0.3% of the divider
-XRt1   vtop  vt1   VSS  sky130_fd_pr__res_high_po w=2 l=86.4  $ 14.5 kOhm, three in series set vd = 0.414 VDD
-XRt2   vt1   vt2   VSS  sky130_fd_pr__res_high_po w=2 l=86.4  $ as XRt1
-XRt3   vt2   vd    VSS  sky130_fd_pr__res_high_po w=2 l=86.4  $ as XRt1
-XRs0   vd    vcl   VSS  sky130_fd_pr__res_high_po w=2 l=16.23  $ 1.065 units, puts vcl at the operating point of vr2
-XRs1   vcl   s1    VSS  sky130_fd_pr__res_high_po w=2 l=15.24  $ unit 2.6 kOhm, vd = 0.75 V at 1.8 V
+XRt1   vtop  vt1   VSS  sky130_fd_pr__res_high_po w=2 l=71.2  $ 12 kOhm, three in series set vd = 0.465 VDD
+XRt2   vt1   vt2   VSS  sky130_fd_pr__res_high_po w=2 l=71.2  $ as XRt1
+XRt3   vt2   vd    VSS  sky130_fd_pr__res_high_po w=2 l=71.2  $ as XRt1
+XRs0   vd    vcl   VSS  sky130_fd_pr__res_high_po w=2 l=17.92  $ 1.176 units, puts vcl at the operating point of vr2
+XRs1   vcl   s1    VSS  sky130_fd_pr__res_high_po w=2 l=15.24  $ unit 2.6 kOhm, vd = 0.85 V at 1.8 V
 XRs2   s1    s2    VSS  sky130_fd_pr__res_high_po w=2 l=15.24  $ unit
 XRs3   s2    s3    VSS  sky130_fd_pr__res_high_po w=2 l=15.24  $ unit
 XRs4   s3    s4    VSS  sky130_fd_pr__res_high_po w=2 l=15.24  $ unit

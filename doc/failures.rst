@@ -244,7 +244,7 @@ being cancelled, with the filter bypassed while FAST is high.
 With the integrator on VSS, vr2 starts at zero after power-down and the
 servo's microamp cannot charge it to 0.68 V within the FAST window. PRESET,
 driven by FAST_CSA, now holds vr2 at a divider tap set at its operating
-point. The divider was raised to 24 uA, because at 9.7 uA it charged vr1
+point. The divider was raised to 26 uA, because at 9.7 uA it charged vr1
 and the preset 20 pF with 0.46 us at ss_cold and was still 10 mV short
 when the CSA switch opened (scratch wake-up decks at ss_cold).
 
@@ -263,8 +263,10 @@ hand-over, sped up the loads, but on return to 1 uA the PMOS load gate
 swung 100 to 560 mV back. The fold's longer delay dumped charge into vr2
 through the slow output, and SHO moved 10 to 20 mV after FAST fell (scratch
 wake-up decks at tt and ff_hot). A kick device on the same gate overdrove
-the preset instead. The servo now runs at a constant 1 uA, and the fast
-output's speed comes from a smaller integrator and a longer hand-over.
+the preset instead, and a servo without boost, on a smaller integrator,
+rang and settled too slowly. The boost (five times, in the hand-over only)
+was kept, and the slow output is parked for about 1 us after FAST falls
+(the hold window), while the loads return.
 
 1.29 Separate fast and slow servo amplifiers
 --------------------------------------------
@@ -272,18 +274,19 @@ A fast servo amplifier of its own, beside the slow one, left SHO stepping by
 4.2 mV sigma at FAST fall under mismatch, because the two offsets differ; a
 correction pair sensing the slow output current cut the step to 6.6 mV sigma
 only after an integrating version ran away during the wake-up (scratch
-mismatch decks at tt). Both outputs now share one pair and its loads, and
-both are built of the same five-unit stack, so their equilibria agree.
+mismatch decks at tt). Both outputs now share one pair and its loads, so
+only their mirrors' ratio errors separate their balance points (note 1.34).
 
 1.30 Fast output ringing and charge dumps
 -----------------------------------------
 A fast output of the loads' full size put the loop crossover near 2.4 MHz at
 ff_hot, above the loads' poles on 0.5 uA, and SHO rang by 80 mV at the
 hand-over. Its drains, switched open while idle, floated to the rails and
-dumped their charge into vr2 when they joined (SHO +250 mV at ff_hot). The
-fast output is now four stacks, a fifth of the loads, parked on a divider
-tap while idle, and the sense resistor was cut from 20 to 5 kOhm (scratch
-wake-up decks).
+dumped their charge into vr2 when they joined (SHO +250 mV at ff_hot). A
+fast output of five slow stacks matched the slow output's ratio error but
+loaded the load gates so much that the loop rang again. The fast output is
+now one unit, a quarter of the loads, parked on a divider tap while idle,
+and the sense resistor was cut from 20 to 5 kOhm (scratch wake-up decks).
 
 1.31 Baseline pin buffer
 ------------------------
@@ -322,3 +325,23 @@ Eight attempts were met while the comparator was resized on the real bias
 * The first lift bench clipped the lift at ff_hot at the end of its ramp; it
   now reads the lifted trip only after SHIFT settles, so a lift beyond the
   ramp fails.
+
+1.34 Fast and slow balance points
+---------------------------------
+The five-unit stack of the slow output loses a few percent of its ratio to
+the body effect of its upper units, unequally in PMOS and NMOS, so the fast
+output settled SHO 0 to 2.4 mV above the slow output's balance point (ss_cold
+the most), and SHO moved by that much after the hand-over (scratch wake-up
+decks). The fast output's sink unit is 2 % wider than a quarter, which
+centres the difference at -1.9 to +1.2 mV over the corners.
+
+1.35 Op-amp headroom and the gain at ff_hot
+-------------------------------------------
+With vr1 at 0.414 VDD, the op-amps' input devices had 9 to 78 mV less Vds
+than Vdsat at ff_hot, and the channel's gain at ff_hot fell from 7.9 to 7.1
+mV/fC as vr1 was lowered, while tt did not move (gain at ff_hot with vr1
+forced to 0.815, 0.95 and 1.17 V). vr1 is now 0.465 VDD, the op-amps' tail
+and output source are 50 % wider at the same current, and their mirror loads
+50 % wider for a lower overdrive, so every op-amp device keeps at least 50 mV
+of margin at rest at every corner (doc/operating_points.rst). The gain was
+re-centred afterwards with Cf1.
