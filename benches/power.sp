@@ -49,10 +49,21 @@ meas tran gate_rise when v(gate)=0.9 rise=1
 meas tran supply_active avg i(vdd) from=0.25u to=0.55u
 meas tran supply_down avg i(vdd) from=1.0u to=1.1u
 let active_mw = -1000 * supply_active * v(vdd)[0]
-let pd_ua = -1e6 * supply_down
+let pd_early_ua = -1e6 * supply_down
 let gate_ns = gate_rise * 1e9
+let supply = v(vdd)[0]
+set supply = "$&supply"
 echo "armed_at_ns = $&gate_ns"
 echo "active_mw = $&active_mw"
+echo "pd_early_ua = $&pd_early_ua"
+
+* The filtered reference and bias nodes discharge over microseconds after
+* PD rises, so the power-down current is the operating point with PD held
+* high, which this all-transistor deck, free of d_cosim, allows as a second
+* analysis.
+alter @vpd[pwl] = [ 0 $supply 1 $supply ]
+op
+let pd_ua = -1e6 * i(vdd)
 echo "pd_ua = $&pd_ua"
 .endc
 .end

@@ -10,20 +10,20 @@
 * effect of the upper units lowers the ratio by a few percent, unequally in
 * the PMOS and NMOS stacks, which the fast output's sink unit is sized to
 * match at the middle corner.
-.subckt arosh_servo_stack_p SUPPLY GATE OUT
-XM1    OUT   GATE  n1     SUPPLY sky130_fd_pr__pfet_01v8_lvt w=1.5 l=10 as=0.435 ad=0.435 ps=3.58 pd=3.58   $ unit of the servo's PMOS load
-XM2    n1    GATE  n2     SUPPLY sky130_fd_pr__pfet_01v8_lvt w=1.5 l=10 as=0.435 ad=0.435 ps=3.58 pd=3.58   $ unit
-XM3    n2    GATE  n3     SUPPLY sky130_fd_pr__pfet_01v8_lvt w=1.5 l=10 as=0.435 ad=0.435 ps=3.58 pd=3.58   $ unit
-XM4    n3    GATE  n4     SUPPLY sky130_fd_pr__pfet_01v8_lvt w=1.5 l=10 as=0.435 ad=0.435 ps=3.58 pd=3.58   $ unit
-XM5    n4    GATE  SUPPLY SUPPLY sky130_fd_pr__pfet_01v8_lvt w=1.5 l=10 as=0.435 ad=0.435 ps=3.58 pd=3.58   $ unit
+.subckt arosh_servo_stack_p SUPPLY BULK GATE OUT
+XM1    OUT   GATE  n1     BULK  sky130_fd_pr__pfet_01v8_lvt w=1.5 l=10 as=0.435 ad=0.435 ps=3.58 pd=3.58   $ unit of the servo's PMOS load
+XM2    n1    GATE  n2     BULK  sky130_fd_pr__pfet_01v8_lvt w=1.5 l=10 as=0.435 ad=0.435 ps=3.58 pd=3.58   $ unit
+XM3    n2    GATE  n3     BULK  sky130_fd_pr__pfet_01v8_lvt w=1.5 l=10 as=0.435 ad=0.435 ps=3.58 pd=3.58   $ unit
+XM4    n3    GATE  n4     BULK  sky130_fd_pr__pfet_01v8_lvt w=1.5 l=10 as=0.435 ad=0.435 ps=3.58 pd=3.58   $ unit
+XM5    n4    GATE  SUPPLY BULK  sky130_fd_pr__pfet_01v8_lvt w=1.5 l=10 as=0.435 ad=0.435 ps=3.58 pd=3.58   $ unit
 .ends arosh_servo_stack_p
 
-.subckt arosh_servo_stack_n SUPPLY GATE OUT
-XM1    OUT   GATE  n1     SUPPLY sky130_fd_pr__nfet_01v8_lvt w=1.5 l=10 as=0.435 ad=0.435 ps=3.58 pd=3.58   $ unit of the servo's NMOS loads
-XM2    n1    GATE  n2     SUPPLY sky130_fd_pr__nfet_01v8_lvt w=1.5 l=10 as=0.435 ad=0.435 ps=3.58 pd=3.58   $ unit
-XM3    n2    GATE  n3     SUPPLY sky130_fd_pr__nfet_01v8_lvt w=1.5 l=10 as=0.435 ad=0.435 ps=3.58 pd=3.58   $ unit
-XM4    n3    GATE  n4     SUPPLY sky130_fd_pr__nfet_01v8_lvt w=1.5 l=10 as=0.435 ad=0.435 ps=3.58 pd=3.58   $ unit
-XM5    n4    GATE  SUPPLY SUPPLY sky130_fd_pr__nfet_01v8_lvt w=1.5 l=10 as=0.435 ad=0.435 ps=3.58 pd=3.58   $ unit
+.subckt arosh_servo_stack_n SUPPLY BULK GATE OUT
+XM1    OUT   GATE  n1     BULK  sky130_fd_pr__nfet_01v8_lvt w=1.5 l=10 as=0.435 ad=0.435 ps=3.58 pd=3.58   $ unit of the servo's NMOS loads
+XM2    n1    GATE  n2     BULK  sky130_fd_pr__nfet_01v8_lvt w=1.5 l=10 as=0.435 ad=0.435 ps=3.58 pd=3.58   $ unit
+XM3    n2    GATE  n3     BULK  sky130_fd_pr__nfet_01v8_lvt w=1.5 l=10 as=0.435 ad=0.435 ps=3.58 pd=3.58   $ unit
+XM4    n3    GATE  n4     BULK  sky130_fd_pr__nfet_01v8_lvt w=1.5 l=10 as=0.435 ad=0.435 ps=3.58 pd=3.58   $ unit
+XM5    n4    GATE  SUPPLY BULK  sky130_fd_pr__nfet_01v8_lvt w=1.5 l=10 as=0.435 ad=0.435 ps=3.58 pd=3.58   $ unit
 .ends arosh_servo_stack_n
 
 * ----------------------------------------------------------------------------
@@ -84,24 +84,26 @@ XMsk   spm   stail skm  VSS  sky130_fd_pr__nfet_01v8_lvt w=6 l=2  nf=2 as=1.74 a
 XMsd   sbn   sbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=6 l=10 nf=4 as=1.3 ad=0.87 ps=10.7 pd=7.16   $ 0.5 uA diode, four units
 
 * PMOS load, unit 1.5/10 low Vt
-XMsp   spm   spm   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=6 l=10 nf=4 as=1.3 ad=0.87 ps=10.7 pd=7.16   $ 0.5 uA diode, four units
+XMsp   spm   spm   vddl VDD  sky130_fd_pr__pfet_01v8_lvt w=6 l=10 nf=4 as=1.3 ad=0.87 ps=10.7 pd=7.16   $ 0.5 uA diode, four units
 
 * Slow output, one stack against the loads' four units in parallel, a ratio
 * of 20 at the loads' current density
-Xslowp VDD   spm   sout arosh_servo_stack_p
-Xslown VSS   sbn   sout arosh_servo_stack_n
+Xslowp vddl  VDD   spm   sout arosh_servo_stack_p
+Xslown VSS   VSS   sbn   sout arosh_servo_stack_n
 
 * fast output, one unit against the loads' four
-XMfq   fout  spm   VDD  VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5 l=10 as=0.435 ad=0.435 ps=3.58 pd=3.58   $ quarter of XMsp
+XMfq   fout  spm   vddl VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5 l=10 as=0.435 ad=0.435 ps=3.58 pd=3.58   $ quarter of XMsp
 XMfe   fout  sbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=1.53 l=10 as=0.444 ad=0.444 ps=3.64 pd=3.64   $ 2 % over a quarter, centres the fast balance on the stack's
 
-* Power-down. Each load gate is parked at the far rail, where its diode
-* conducts hard at wake-up and returns it to its operating point within
-* 0.2 us. Parked at the near rail, the 0.5 uA of the pair took about 3 us
-* at ss_cold to pull it there.
-XMsoffa san  pdb   VDD  VDD  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ parks the NMOS load gates at VDD
-XMsoffb sbn  pdb   VDD  VDD  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ as XMsoffa
+* Power-down. The PMOS load gate is parked at VSS, where its diode conducts
+* hard at wake-up and returns it within 0.2 us. Parked at VDD, the 0.5 uA of
+* the fold took about 3 us at ss_cold to pull it down. The PMOS loads'
+* sources sit on a rail switched off in power-down, so the parked gate draws
+* no current. The NMOS load gates are parked at VSS.
+XMsoffa san  PD    VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ parks the NMOS load gates at VSS
+XMsoffb sbn  PD    VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ as XMsoffa
 XMsoffp spm  PD    VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ parks the PMOS load gate at VSS
+XMvddl vddl  PD    VDD  VDD  sky130_fd_pr__pfet_01v8  w=4    l=0.15 as=1.16  ad=1.16  ps=8.58  pd=8.58   $ PMOS loads' rail, under 0.1 mV at 0.5 uA
 
 * Integrator. While the CSA switch is closed, PRESET holds VR2 at vcl,
 * within a few mV of its operating point, because the servo's current
@@ -120,7 +122,8 @@ XMs3n  sout  hold  VCL  VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 as=0.122 ad=
 * and dump its charge into VR2 when the switch closes.
 XMt2n  fout  join  VR2  VSS  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ small, little charge on the integrator
 XMt2p  fout  joinb VR2  VDD  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42   $ small, little charge on the integrator
-XMt3n  fout  joinb VCL  VSS  sky130_fd_pr__nfet_01v8  w=1    l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58   $ parks the output near vr2
+XMt3n  fout  joinb fpk  VSS  sky130_fd_pr__nfet_01v8  w=1    l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58   $ parks the output near vr2
+XMt3m  fpk   pdb   VCL  VSS  sky130_fd_pr__nfet_01v8  w=1    l=0.15 as=0.29  ad=0.29  ps=2.58  pd=2.58   $ open in power-down, when the divider is off
 
 .ends arosh_shaper_servo
 

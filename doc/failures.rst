@@ -253,8 +253,12 @@ when the CSA switch opened (scratch wake-up decks at ss_cold).
 The servo's PMOS load gate was pulled to VDD in power-down and its 0.5 uA
 needed about 3 us at ss_cold to pull it to its operating point, so the
 servo could only sink at the hand-over and SHO sat 20 mV low (scratch
-wake-up deck at ss_cold). Each load gate is now parked at the far rail, from
-where its own diode returns it within 0.2 us.
+wake-up deck at ss_cold). Parking every load gate at its far rail fixed the
+wake-up but drew 129 uA in power-down at tt, through the parked diodes and
+the fold into the parked PMOS gate (operating point of each block with PD
+high). The PMOS load gate is now parked at VSS with the PMOS loads on a
+rail that power-down switches off, and the NMOS load gates at VSS, which
+leaves 11 nA in the shaper at tt.
 
 1.28 Tail boost at the hand-over
 --------------------------------
