@@ -31,6 +31,7 @@ xch vdd 0 low in thr baseline low low low low low low low low low disc hit arosh
 save v(thr) v(xch.disc_raw) v(xch.sho) v(baseline)
 tran 2n 3.3u
 meas tran sho_rest avg v(xch.sho) from=0.1u to=0.3u
+meas tran pin_rest avg v(baseline) from=0.1u to=0.3u
 meas tran fire_time when v(xch.disc_raw)=0.9 rise=1
 meas tran thr_fire find v(thr) at=$&fire_time
 meas tran ref_fire find v(baseline) at=$&fire_time
@@ -40,5 +41,12 @@ let trip_mv = 1000 * (ref_fire - thr_fire)
 let baseline_mv = 1000 * sho_rest
 echo "baseline_mv = $&baseline_mv"
 echo "trip_mv = $&trip_mv"
+* Its two parts: the shaper's baseline against the BASELINE pin (the
+* servo's offset), and the upper trip point above the shaper's baseline
+* (the comparator's); trip_mv = trip_sho_mv - pin_offset_mv
+let pin_offset_mv = 1000 * (sho_rest - pin_rest)
+let trip_sho_mv = trip_mv + pin_offset_mv
+echo "pin_offset_mv = $&pin_offset_mv"
+echo "trip_sho_mv = $&trip_sho_mv"
 .endc
 .end
