@@ -14,7 +14,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 RTL       := rtl/arosh_seq.sv
 COSIM     := rtl/arosh_seq_cosim.sv
 
-.PHONY: setup all rtl synth channel test pytest signoff oppoint clean
+.PHONY: setup all rtl synth channel test pytest signoff oppoint crossed clean
 
 all: setup rtl synth
 
@@ -77,6 +77,10 @@ signoff: all
 # Saturation margins of the signal path at every corner, written to doc/
 oppoint: all
 	$(PYTHON) -m arosh.oppoint --out doc/operating_points.rst
+
+# Each block's shortest bench at the crossed corners, written to doc/
+crossed: all
+	$(PYTHON) -m arosh.crossed --out doc/crossed_corners.rst
 
 clean:
 	rm -rf $(BUILD)

@@ -349,3 +349,45 @@ and output source are 50 % wider at the same current, and their mirror loads
 50 % wider for a lower overdrive, so every op-amp device keeps at least 50 mV
 of margin at rest at every corner (doc/operating_points.rst). The gain was
 re-centred afterwards with Cf1.
+
+1.36 Threshold offset over one sample set
+-----------------------------------------
+The whole run gave offset_sigma 4.54 mV at tt (at most 4), after 3.93 mV on
+the run before, with no comparator change between them: the servo's new
+devices moved the random draw of every later device. The bench now prints
+the two parts. On that set the servo's baseline offset against the BASELINE
+pin has a sigma of 1.71 mV and the comparator's trip above its input 4.27 mV;
+the same comparator gave 2.95, 2.98, 3.05 and 2.84 mV on four other sets of
+48 to 50 samples (disc_window, two standalone Monte Carlo decks of the
+comparator on arosh_bias, and the channel deck with one more instance ahead
+of it), and the row gave 3.54 mV with seed 7. A 50-sample sigma carries about
+10 % of sampling error, so this comparator's spread sits at the limit rather
+than below it. Linear sensitivities of the trip point (a 1 mV source in
+series with each gate, tt) put the high side's diode load first (2.4 mV),
+the floor follower XMC2 (1.4 mV), the input pair (1.7 mV together) and the
+five fixed sections (0.9 mV each). Larger loads cut the spread by 15 % but
+slowed the regeneration by 35 %, past disc_window_delay; the attempts are
+recorded, and the row stays pending.
+
+1.37 Servo loads in strong inversion
+------------------------------------
+Quartering the W/L of the servo's loads, fold and output stacks at the same
+area (0.75/20 um units) cut the servo's offset from 1.71 to 1.15 mV sigma,
+but the fast output's quarter unit and the slow stacks no longer held their
+current ratio, and the hand-over moved SHO by -98 mV at ff_hot (wakeup,
+scratch run). The servo keeps its 1.5/10 um units.
+
+1.38 Crossed corners
+--------------------
+Each block's shortest bench was run once at eight corners that cross the
+locked ones (doc/crossed_corners.rst, `make crossed` on the schematic). Three
+findings are not mended yet. At fs_hot (fast NMOS, slow PMOS, 1.9 V, 105 C)
+the comparator's armed window falls to 6.6 mV, with an upper trip of only
+3.0 mV above the threshold, while the channel still counts its three hits.
+At the hot crossings the delay difference between 10 and 500 mV of overdrive
+is 2.88 to 3.45 ns, beyond the 2.5 ns given to the comparator at ss_cold,
+although the walk stays at 9.54 ns at ss_hot and 6.81 ns at ff_hot_lv
+(`signoff sim` of walk at those corners). The charge gain reaches 9.33 mV/fC
+with slow transistors and low passives, because it follows the capacitor
+corner through Cf. The comparator's window and delay are taken up with its
+drawing, and the three cases stay listed until then.

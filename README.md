@@ -98,7 +98,11 @@ specification that is not built yet. A release is not cut while it is open.
 
 Records too long for CI are make targets whose results are committed:
 `make oppoint` writes the saturation margins of the signal path at every
-corner to doc/operating_points.rst.
+corner to doc/operating_points.rst, and `make crossed` runs each block's
+shortest bench at eight corners that cross the locked ones (slow and cold at
+the high supply, fast and hot at the low supply, passives against
+transistors, skewed process) and writes the verdicts to
+doc/crossed_corners.rst.
 
 ## 4 Results
 
@@ -173,7 +177,7 @@ The directories are listed below.
 | cells/ | One block a file, with the reason for each size beside the device |
 | rtl/ | arosh_seq.sv and its d_cosim wrapper |
 | benches/ | ngspice testbenches, detector, clock and sequencer models |
-| arosh/ | ENC and walk measurement, gate-level netlist writer, results table |
+| arosh/ | ENC and walk measurement, gate-level netlist writer, results table, operating-point and crossed-corner records |
 | flow/ | Yosys synthesis script |
 | tests/ | pytest, own inputs in tests/cases/ |
 | signoff/ | arosh.toml, the locked arosh.limits.toml, pending |
