@@ -1,0 +1,48 @@
+# ============================================================================
+# test_crossed.py  Crossed-corner record: row lines and configuration
+# ============================================================================
+
+import tomllib
+
+from arosh import crossed
+
+# A run's output, cut down
+OUTPUT = """\
+disc_window fs_hot: up=0.0029921, window_mv=6.6069
+row disc_window_hysteresis, missed on the schematic: 6.606949 mV (at least 24) at fs_hot
+row charge_gain, met on the schematic: 8.05269 mV/fC (at least 6.8, at most 9.2) at fs_hot
+row enc, not measured: 1 of 1 runs gave no value
+Not a sign-off.
+"""
+
+
+def test_rows_keep_verdict_and_order():
+    rows = crossed.parse_rows(OUTPUT)
+    assert [r[0] for r in rows] == ["disc_window_hysteresis", "charge_gain", "enc"]
+    assert [r[1] for r in rows] == ["missed", "met", "not measured"]
+    assert rows[0][2].startswith("on the schematic: 6.606949 mV")
+
+
+def test_figure_lines_are_not_rows():
+    assert crossed.parse_rows("disc_window fs_hot: window_mv=6.6\n") == []
+
+
+def test_garbled_output_gives_no_rows():
+    assert crossed.parse_rows("rows disc_window, fine\nrow\n\x00\n") == []
+
+
+def test_configuration_adds_every_corner():
+    config = tomllib.loads(crossed.config_text("signoff/arosh.toml"))
+    assert config["include"] == "signoff/arosh.toml"
+    names = [c["name"] for c in config["corner"]]
+    assert names == [c[0] for c in crossed.CORNERS]
+    fs_hot = config["corner"][names.index("fs_hot")]
+    assert (fs_hot["process"], fs_hot["vdd"], fs_hot["temp"]) == ("fs", 1.9, 105)
+
+
+def test_corners_stay_in_the_specified_ranges():
+    for name, process, vdd, temp, res, cap, _ in crossed.CORNERS:
+        assert 1.7 <= vdd <= 1.9, name
+        assert -40 <= temp <= 105, name
+        assert process in ("ss", "ff", "sf", "fs", "tt"), name
+        assert res in ("high", "low") and cap in ("high", "low"), name
