@@ -14,7 +14,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 RTL       := rtl/arosh_seq.sv
 COSIM     := rtl/arosh_seq_cosim.sv
 
-.PHONY: setup all rtl synth channel test pytest signoff oppoint clean
+.PHONY: setup all rtl synth gds layout_png channel test pytest signoff oppoint clean
 
 all: setup rtl synth
 
@@ -54,6 +54,22 @@ $(BUILD)/synth/arosh_seq.json: $(RTL) flow/synth.ys $(BUILD)/synth/sky130_fd_sc_
 $(BUILD)/synth/arosh_seq.spice: $(BUILD)/synth/arosh_seq.json arosh/netlist.py | $(VENV)/.installed
 	$(PYTHON) -m arosh.netlist $< $(KIT_HD)/spice/sky130_fd_sc_hd.spice $@ --top arosh_seq \
 	  --ports "clk rst_n pd disc cfg_fast cfg_settle cfg_lockout cfg_shd fast_csa fast_shaper shift gate"
+
+# ----------------------------------------------------------------------------
+# Discriminator layout
+# ----------------------------------------------------------------------------
+
+# klayout.db comes with the EDA image's Python, not with the project's venv
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+
+gds: $(BUILD)/gds/arosh_disc.gds
+
+$(BUILD)/gds/arosh_disc.gds: layout/arosh_disc.py
+	$(KLAYOUT_PYTHON) layout/arosh_disc.py --out $@
+
+# The picture in doc/ is committed, so it is remade only on request
+layout_png: $(BUILD)/gds/arosh_disc.gds layout/arosh_disc_png.py
+	$(KLAYOUT_PYTHON) layout/arosh_disc_png.py --gds $< --out doc/arosh_disc_layout.png
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
