@@ -89,8 +89,9 @@ class Canvas:
 # Contacts and vias
 # ----------------------------------------------------------------------------
 
-def diff_column(canvas, x, y1, y2):
-    """Contacts a diffusion region from y1 to y2 up to metal 1; returns the metal's span."""
+def diff_column(canvas, x, y1, y2, short=False):
+    """Contacts a diffusion region from y1 to y2 up to metal 1; returns the metal's span.
+    A short column has its metal 1 only over the top 0.9 um, the rest in li."""
     count = max(1, int((y2 - y1 - 0.29) / 0.34 + 1e-6) + 1)
     middle = snap((y1 + y2) / 2)
     first = snap(middle - (count - 1) * 0.17)
@@ -98,8 +99,9 @@ def diff_column(canvas, x, y1, y2):
         canvas.square("licon", x, first + k * 0.34, 0.085)
     li_bottom, li_top = first - 0.165, first + (count - 1) * 0.34 + 0.165
     canvas.box("li", x - 0.085, li_bottom, x + 0.085, li_top)
-    cuts = max(1, int((li_top - li_bottom - 0.17) / 0.36 + 1e-6) + 1)
-    start = snap((li_bottom + li_top) / 2 - (cuts - 1) * 0.18)
+    height = min(li_top - li_bottom, 0.9) if short else li_top - li_bottom
+    cuts = max(1, int((height - 0.17) / 0.36 + 1e-6) + 1)
+    start = snap(li_top - height / 2 - (cuts - 1) * 0.18) if short else snap((li_bottom + li_top) / 2 - (cuts - 1) * 0.18)
     for k in range(cuts):
         canvas.square("mcon", x, start + k * 0.36, 0.085)
     return start - 0.145, start + (cuts - 1) * 0.36 + 0.145
@@ -159,10 +161,11 @@ def tap_strip(canvas, x1, y1, x2, y2, kind, margin=0.0):
 class Strip:
     """One diffusion with gates; regions holds the nets between and beside them."""
 
-    def __init__(self, w, l, gates, regions, vt="lvt", bar=False, x=None):
+    def __init__(self, w, l, gates, regions, vt="lvt", bar=False, x=None, joined=(), short=()):
         assert len(regions) == len(gates) + 1
         self.w, self.l, self.gates, self.regions = w, l, gates, regions
         self.vt, self.bar, self.x = vt, bar, x
+        self.joined, self.short = set(joined), set(short)
 
     @property
     def length(self):
@@ -227,14 +230,16 @@ class Row:
         centres = [x + 0.145] + [left + l + 0.14 for left in gate_left[:-1]] + [x + strip.length - 0.145]
         contact_y = y + w + 0.32
         for net, centre in zip(strip.regions, centres):
-            bottom, top = diff_column(canvas, centre, y, y + w)
+            bottom, top = diff_column(canvas, centre, y, y + w, net in strip.short)
             self.stubs.append([net, centre, bottom, top])
 
         for k, (net, left) in enumerate(zip(strip.gates, gate_left)):
             canvas.box("poly", left, y - 0.13, left + l, y + w + 0.485)
-            if strip.bar:
+            if strip.bar or k - 1 in strip.joined:
                 continue
             centre = left + l / 2
+            if k in strip.joined:
+                canvas.box("poly", left, y + w + 0.155, gate_left[k + 1] + l, y + w + 0.485)
             poly_contact(canvas, centre, contact_y)
             if net == self.rail:
                 # A dummy's gate joins its outer diffusion, which goes to the rail.
@@ -320,27 +325,23 @@ LOAD_ROWS = [
 LOAD_ISLAND = 6
 
 
-def pair_slot(pair):
-    first, second = pair
-    if UNIT[first][1] == UNIT[second][1]:
-        return [UNIT[first][0], UNIT[second][0]], [UNIT[first][1], UNIT[second][1]]
-    return None
-
-
 def load_row(pattern):
     slots = pattern.split()
     left, island, right = slots[:LOAD_ISLAND], slots[LOAD_ISLAND], slots[LOAD_ISLAND + 1:]
 
     def chain(pairs, dummy_left, dummy_right):
         gates, regions = (["VSS"], ["VSS", "VSS"]) if dummy_left else ([], ["VSS"])
+        joined = []
         for pair in pairs:
+            if UNIT[pair[0]][0] == UNIT[pair[1]][0]:
+                joined.append(len(gates))
             gates += [UNIT[pair[0]][0], UNIT[pair[1]][0]]
             assert UNIT[pair[0]][1] == UNIT[pair[1]][1], pair
             regions += [UNIT[pair[0]][1], "VSS"]
         if dummy_right:
             gates.append("VSS")
             regions.append("VSS")
-        return Strip(0.6, 0.6, gates, regions)
+        return Strip(0.6, 0.6, gates, regions, joined=joined)
 
     if UNIT[island[0]][1] == UNIT[island[1]][1]:
         middle = chain([island], False, False)
@@ -367,7 +368,7 @@ def pair_row(pattern):
         regions += [PAIR_UNIT[pattern[k]][1], "TAIL"]
     # The sources are at TAIL, so the dummies stand on islands of their own.
     dummy = [Strip(8.75, 1.1, ["VDD"], ["VDD", "VDD"]) for _ in range(2)]
-    return [dummy[0], Strip(8.75, 1.1, gates, regions), dummy[1]]
+    return [dummy[0], Strip(8.75, 1.1, gates, regions, short={"X1", "X2"}), dummy[1]]
 
 
 # ----------------------------------------------------------------------------
@@ -464,7 +465,7 @@ def build():
         mos(1, 0.15, "SIGNB", "X2", "TRM", "std"),
         mos(2, 0.5, "VBC", "X2", "VDD"),
         mos(2, 0.5, "X2", "Y", "VSS"),
-    ], ["Y", "OUTA", "SIGNB", "TRM", "VDD", "VBC", "SHIFT", "SHIFTB", "X1", "DM", "GM", "X2"], x0=0.88)
+    ], ["X1", "DM", "GM", "X2", "Y", "OUTA", "SIGNB", "TRM", "VDD", "VBC", "SHIFT", "SHIFTB"], x0=0.88)
 
     # Load array in a substrate ring
     load_strips = [load_row(pattern) for pattern in LOAD_ROWS]
