@@ -431,7 +431,7 @@ def build():
         mos(1.18, 0.6, "VFL", "VSS", "VFL"),
     ], ["U0", "U1", "U2", "U3", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRM", "TRIM4", "TRP", "PD", "VBN", "VBC", "VFL"])
 
-    # Control inverters, output buffer, second stage and floor bias
+    # Control inverters, output buffer, second stage, floor bias and trim mirror
     add("n", [
         mos(1, 0.15, "PD", "VSS", "OUTA", "std"),
         mos(0.5, 0.15, "OUTA", "VSS", "OUTB", "std"),
@@ -443,6 +443,8 @@ def build():
     add("p", [
         mos(8, 4, "IB", "VDD", "VBC"),
         mos(4, 3.2, "IB", "VDD", "VBN"),
+        mos(4, 2, "TRP", "VDD", "TRP"),
+        mos(4, 2, "TRP", "X2", "VDD"),
         mos(4, 0.5, "Y", "VDD", "Y"),
         mos(8, 0.5, "Y", "VDD", "OUTA"),
         mos(1, 0.15, "PDB", "VDD", "Y", "std"),
@@ -451,7 +453,8 @@ def build():
         mos(1, 0.15, "PD", "VDD", "PDB", "std"),
         mos(1, 0.15, "SHIFT", "VDD", "SHIFTB", "std"),
         mos(1, 0.15, "TRIM4", "VDD", "SIGNB", "std"),
-    ], ["IB", "VBC", "VBN", "Y", "OUTA", "OUTB", "OUT", "PD", "PDB", "SHIFT", "SHIFTB", "TRIM4", "SIGNB"])
+        mos(1, 0.15, "TRIM4", "VDD", "TRP", "std"),
+    ], ["IB", "VBC", "VBN", "Y", "OUTA", "OUTB", "OUT", "PD", "PDB", "SHIFT", "SHIFTB", "TRIM4", "SIGNB", "TRP", "X2"])
 
     # Switches, clamps and second-stage inputs, X1's on the left and X2's on
     # the right of the core's axis
@@ -488,20 +491,15 @@ def build():
     pair_ring = (pair_x - 0.88, pair[0].y0, pair_x + pair_length + 0.88, y + 0.1 + RAIL)
     y = pair_ring[3]
 
-    # Tail and trim mirror, XMP2 beside X2's trunk
-    trunk_x = {"X1": centre - 2.8, "DM": centre - 1.6, "INP": centre - 0.8, "TAIL": centre,
-               "INN": centre + 0.8, "GM": centre + 1.6, "X2": centre + 2.8}
-    mirror_out = mos(4, 2, "TRP", "VDD", "X2", x=snap(trunk_x["X2"] + 0.5 + 0.145 - 2.58))
-    mirror_in = mos(4, 2, "TRP", "VDD", "TRP", x=snap(mirror_out.x - GAP - 3.03))
+    # Tail mirror
     add("p", [
-        mirror_in,
-        mirror_out,
         mos(4, 1, "IB", "VDD", "IB"),
         mos(92, 1, "IB", "VDD", "TAIL", fingers=23),
-        mos(1, 0.15, "TRIM4", "VDD", "TRP", "std"),
         mos(1, 0.15, "PDB", "VDD", "IB", "std"),
-    ], ["IB", "TAIL", "PDB", "TRP", "TRIM4", "X2"], below=0.2)
+    ], ["IB", "TAIL", "PDB"], x0=pair_x, below=0.2)
 
+    trunk_x = {"X1": centre - 2.8, "DM": centre - 1.6, "INP": centre - 0.8, "TAIL": centre,
+               "INN": centre + 0.8, "GM": centre + 1.6, "X2": centre + 2.8}
     for row in rows:
         row.draw()
     ring(canvas, *load_ring, "n")
