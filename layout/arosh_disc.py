@@ -310,12 +310,13 @@ UNIT = {
     "6": ("X1", "X2"),
 }
 
-# Pairs of fingers share a drain, so a pair holds one drain net. Each device
-# keeps its centroid within a quarter finger of the array's centre in x and
-# a twelfth of a row in y, and so do the sections of either side at 3:3 and
-# at 4:2. XMH2 and XMH3 have odd leftovers with different drains, which sit
-# back to back on their own island in column 6 of row 2, so every row breaks
-# its diffusion around column 6 to keep the columns aligned.
+# Pairs of fingers share a drain, so a pair holds one drain net. Every device
+# has its centroid within 0.08 of a finger pitch and 0.08 of a row pitch of the
+# array's centre, and the sections of either side within 0.04 at 3:3 and at
+# 4:2, so a linear gradient moves neither ratio. XMH2 and XMH3 have odd
+# leftovers with different drains, which sit back to back on an island of
+# their own in column 6 of row 2. Every row breaks its diffusion around
+# column 6 so that the columns stay aligned.
 LOAD_ROWS = [
     "BB AA 33 55 B4 66 BB 22 44",
     "55 BB 11 66 A1 AA 11 AA 33",
@@ -329,6 +330,7 @@ def load_row(pattern):
     slots = pattern.split()
     left, island, right = slots[:LOAD_ISLAND], slots[LOAD_ISLAND], slots[LOAD_ISLAND + 1:]
 
+    # End dummies give the outer fingers the neighbours of the inner ones.
     def chain(pairs, dummy_left, dummy_right):
         gates, regions = (["VSS"], ["VSS", "VSS"]) if dummy_left else ([], ["VSS"])
         joined = []
@@ -375,9 +377,10 @@ def pair_row(pattern):
 # Trim DAC units
 # ----------------------------------------------------------------------------
 
-# Two rows of nine positions, each a pair of units sharing a drain. Bit 3's
-# pairs take the ends and bit 2's sit next to them, so the larger weights
-# straddle the array. The odd unit of bit 0 and a dummy fill the middle column.
+# Two rows of five positions between end dummies, each a pair of units that
+# share a drain. Bit 3's pairs take the outer positions and bit 2's the inner
+# ones on opposite sides, so the larger weights straddle the array. The odd
+# unit of bit 0 and a dummy fill the middle column.
 def dac_rows():
     unit = dict(w=1, l=4, vt="std")
     row_a = [
@@ -470,7 +473,8 @@ def build():
         mos(2, 0.5, "X2", "Y", "VSS"),
     ], ["X1", "DM", "GM", "X2", "Y", "OUTA", "SIGNB", "TRM", "VDD", "VBC", "SHIFT", "SHIFTB"], x0=0.88)
 
-    # Load array in a substrate ring
+    # Load array in a substrate ring, which keeps the logic's substrate
+    # currents away from X1 and X2
     load_strips = [load_row(pattern) for pattern in LOAD_ROWS]
     load_length = Row(Canvas("scratch"), "n", 0, load_strips[0], []).right - 0.6
     ring_left, ring_right = -0.88, load_length + 0.88
