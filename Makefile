@@ -83,8 +83,13 @@ test: pytest signoff
 pytest: $(VENV)/.installed
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
-	signoff run signoff/arosh.toml
+# Both configurations run, so that a failure in the first still shows the
+# drawn discriminator's checks
+signoff: all gds
+	status=0; \
+	signoff run signoff/arosh.toml || status=1; \
+	signoff run signoff/arosh_disc.toml || status=1; \
+	exit $$status
 
 # ----------------------------------------------------------------------------
 # Records too long for CI

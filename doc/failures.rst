@@ -391,3 +391,25 @@ although the walk stays at 9.54 ns at ss_hot and 6.81 ns at ff_hot_lv
 with slow transistors and low passives, because it follows the capacitor
 corner through Cf. The comparator's window and delay are taken up with its
 drawing, and the three cases stay listed until then.
+
+1.39 Comparator delay after extraction
+--------------------------------------
+With the discriminator drawn and extracted, the delay difference between 10
+and 500 mV of overdrive rose from 2.43 to 4.33 ns at ss_cold (disc_window,
+extracted layout), past the 2.5 ns the walk budget gives the comparator. The
+extraction puts about 42 fF of wiring on X1 and 51 fF on X2, with 8.6 fF
+between them, against a schematic that carried none and had 0.07 ns of
+margin. Shared gate contacts and shorter drain metal gained 0.3 ns; a
+narrower input pair was slower. The walk on the extracted netlist is
+9.58 ns at ss_cold (at most 12), so only the comparator's own budget row is
+missed. The fix needs a faster structure, and the row stays pending with
+its attempts recorded.
+
+1.40 Threshold offset with the extracted discriminator
+------------------------------------------------------
+On the extracted netlist the row gave 3.61 mV sigma over the 50 samples at
+tt (at most 4), with the comparator's trip above its input at 3.07 mV and
+the servo's offset at 1.71 mV (`signoff sim` of disc_offset, extracted
+discriminator). The extracted netlist draws a new set of random values, as
+in note 1.36, and the spread of the estimate between sample sets is as
+large as the row's margin.

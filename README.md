@@ -85,8 +85,9 @@ make channel
 make test
 ```
 
-`make test` runs pytest on the measurement code and then
-`signoff run signoff/arosh.toml`. `.ci/run` calls it on every landing.
+`make test` runs pytest on the measurement code, draws the discriminator,
+and then runs `signoff run` on signoff/arosh.toml and on
+signoff/arosh_disc.toml. `.ci/run` calls it on every landing.
 
 ## 3 Sign-off
 
@@ -171,14 +172,30 @@ baseline offset against the BASELINE pin 1.69 mV on that sample set; with
 seed 7 the row gives 3.54 mV (`signoff sim` of disc_offset with `--seed 7`,
 schematic, on the tree of commit 312b0e5).
 
-## 5 Tools
+## 5 Layout
+
+The discriminator is drawn by layout/arosh_disc.py with klayout.db (`make
+gds` writes build/gds/arosh_disc.gds, never committed) and signed off by
+signoff/arosh_disc.toml: zero DRC errors in the kit's KLayout deck and in
+Magic's full rules, an LVS match by netgen, and capacitance extracted. The
+input pair is an ABBA array with dummies, the diode loads and all six
+cross-coupled sections share one common-centroid array, and the trim units
+form a unit array with dummies. In signoff/arosh.toml the channel benches
+simulate the extracted discriminator. The drawn cell measures 54.2 x 101.1
+um (arosh_disc.area_um2 = 5474.6) with 539.4 fF of wiring capacitance
+(arosh_disc.wiring_fF), from `signoff run signoff/arosh_disc.toml`.
+
+![Discriminator layout](doc/arosh_disc_layout.png)
+
+## 6 Tools
 
 ngspice 45 with d_cosim and Icarus Verilog 13 (libvvp), Yosys with
-read_slang, GNU Make, Python 3 with venv, and the SKY130 PDK in `$PDK_ROOT`
-(default `/opt/pdk`). `make setup` creates `build/venv` with the packages of
+read_slang, GNU Make, Python 3 with venv, KLayout's Python module (in
+`$PYTHON_EXE`), Magic and Netgen, and the SKY130 PDK in `$PDK_ROOT` (default
+`/opt/pdk`). `make setup` creates `build/venv` with the packages of
 `requirements.txt`.
 
-## 6 Repository
+## 7 Repository
 
 The directories are listed below.
 
@@ -190,5 +207,6 @@ The directories are listed below.
 | arosh/ | ENC and walk measurement, gate-level netlist writer, results table, operating-point and crossed-corner records |
 | flow/ | Yosys synthesis script |
 | tests/ | pytest, own inputs in tests/cases/ |
-| signoff/ | arosh.toml, the locked arosh.limits.toml, pending |
+| layout/ | The discriminator's drawing script and its picture |
+| signoff/ | arosh.toml, arosh_disc.toml, the locked limits, pending |
 | doc/ | design review record, design failures |
