@@ -100,7 +100,7 @@ oppoint: all
 	$(PYTHON) -m arosh.oppoint --out doc/operating_points.rst
 
 # Each block's shortest bench at the crossed corners, written to doc/
-crossed: all
+crossed: all gds
 	$(PYTHON) -m arosh.crossed --out doc/crossed_corners.rst
 
 clean:

@@ -352,9 +352,11 @@ re-centred afterwards with Cf1.
 
 1.36 Threshold offset over one sample set
 -----------------------------------------
-The whole run gave offset_sigma 4.54 mV at tt (at most 4), after 3.93 mV on
-the run before, with no comparator change between them: the servo's new
-devices moved the random draw of every later device. The bench now prints
+The recorded CI run of commit 4b4aee5 gave offset_sigma 4.54 mV at tt (at
+most 4), after 3.93 mV for commit a66ed64 (`signoff sim` of disc_offset),
+with no comparator change between them: the servo's new devices moved the
+random draw of every later device. All figures in this note are from the
+schematic. The bench now prints
 the two parts. On that set the servo's baseline offset against the BASELINE
 pin has a sigma of 1.71 mV and the comparator's trip above its input 4.27 mV;
 the same comparator gave 2.95, 2.98, 3.05 and 2.84 mV on four other sets of
@@ -367,15 +369,16 @@ series with each gate, tt) put the high side's diode load first (2.4 mV),
 the floor follower XMC2 (1.4 mV), the input pair (1.7 mV together) and the
 five fixed sections (0.9 mV each). Larger loads cut the spread by 15 % but
 slowed the regeneration by 35 %, past disc_window_delay; the attempts are
-recorded, and the row stays pending.
+recorded, and the row stayed pending until the discriminator was extracted (note
+1.40).
 
 1.37 Servo loads in strong inversion
 ------------------------------------
 Quartering the W/L of the servo's loads, fold and output stacks at the same
 area (0.75/20 um units) cut the servo's offset from 1.71 to 1.15 mV sigma,
 but the fast output's quarter unit and the slow stacks no longer held their
-current ratio, and the hand-over moved SHO by -98 mV at ff_hot (wakeup,
-scratch run). The servo keeps its 1.5/10 um units.
+current ratio, and the hand-over moved SHO by -98 mV at ff_hot (`signoff
+sim` of wakeup and disc_offset on a scratch copy, schematic). The servo keeps its 1.5/10 um units.
 
 1.38 Crossed corners
 --------------------

@@ -46,3 +46,12 @@ def test_corners_stay_in_the_specified_ranges():
         assert -40 <= temp <= 105, name
         assert process in ("ss", "ff", "sf", "fs", "tt"), name
         assert res in ("high", "low") and cap in ("high", "low"), name
+
+
+def test_netlists_name_drawn_cells(tmp_path):
+    config = tmp_path / "arosh.toml"
+    config.write_text('[[cell]]\nname = "arosh_disc"\nlayout = "build/gds/arosh_disc.gds"\n'
+                      '[[cell]]\nname = "arosh_bias"\nlayout = ""\n')
+    assert crossed.netlists(config) == "on the schematic, with arosh_disc from its extracted layout"
+    config.write_text('include = "signoff/arosh.limits.toml"\n')
+    assert crossed.netlists(config) == "on the schematic"

@@ -168,7 +168,7 @@ not drawn.
 
 The budgets of the plan compare as follows at tt, from the same run unless
 stated. Power is 8.61 mW against a budget of 6.05 mW, because the CSA runs
-about 2.7 mA (a scratch operating point of the channel), most of it in the
+about 2.7 mA (a scratch operating point of the channel, schematic), most of it in the
 input device for its transconductance, and the comparator 0.29 mA
 (disc_window). The ENC is 1144 e- at tt and 1380 e- at ff_hot, of which the
 input device makes about 60 % of the mean square, the shaper 13 to 21 % and
@@ -177,8 +177,8 @@ the servo 0.2 % (the noise bench's shares). The gain is 8.10 mV/fC at tt,
 the planned 11.1 ns, with the comparator's delay difference at 4.33 ns
 against its planned 2.5 ns. The threshold offset over the 50 samples is
 3.61 mV sigma with the extracted discriminator; on the schematic it was
-4.54 mV with the default seed and 3.54 mV with seed 7 (`signoff sim` of
-disc_offset on the tree of commit 312b0e5), so the row's margin is smaller
+4.54 mV with the default seed (`.ci/run` of commit e26a633) and 3.54 mV with
+seed 7 (`signoff sim` of disc_offset on the tree of commit 312b0e5), so the row's margin is smaller
 than the spread between sample sets.
 
 ## 5 Layout
@@ -192,7 +192,9 @@ cross-coupled sections share one common-centroid array, and the trim units
 form a unit array with dummies. In signoff/arosh.toml the channel benches
 simulate the extracted discriminator. The drawn cell measures 54.2 x 101.1
 um (arosh_disc.area_um2 = 5474.6) with 539.4 fF of wiring capacitance
-(arosh_disc.wiring_fF), from `signoff run signoff/arosh_disc.toml`.
+(arosh_disc.wiring_fF), from `signoff run signoff/arosh_disc.toml` in
+`.ci/run` of commit 12e704a. The picture below is drawn from the GDS by
+layout/arosh_disc_png.py (`make layout_png`).
 
 ![Discriminator layout](doc/arosh_disc_layout.png)
 
