@@ -78,6 +78,12 @@ layout_png: $(BUILD)/gds/arosh_disc.gds layout/arosh_disc_png.py
 channel: all
 	signoff sim signoff/arosh.toml channel --corner tt
 
+# Both sequencer logic benches in Icarus, outside signoff, into build/logic
+.PHONY: logic
+logic:
+	sh benches/logic.sh seq_bench
+	sh benches/logic.sh seq_reset
+
 test: pytest signoff
 
 pytest: $(VENV)/.installed
