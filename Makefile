@@ -14,7 +14,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 RTL       := rtl/arosh_seq.sv
 COSIM     := rtl/arosh_seq_cosim.sv
 
-.PHONY: setup all rtl synth gds layout_png channel test pytest signoff oppoint crossed clean
+.PHONY: setup all rtl synth gds layout_png plots channel test pytest signoff oppoint crossed clean
 
 all: setup rtl synth
 
@@ -70,6 +70,15 @@ $(BUILD)/gds/arosh_disc.gds: layout/arosh_disc.py
 # The picture in doc/ is committed, so it is remade only on request
 layout_png: $(BUILD)/gds/arosh_disc.gds layout/arosh_disc_png.py
 	$(KLAYOUT_PYTHON) layout/arosh_disc_png.py --gds $< --out doc/arosh_disc_layout.png
+
+# ----------------------------------------------------------------------------
+# Datasheet curves
+# ----------------------------------------------------------------------------
+
+# The curves in doc/ are committed, so they are remade only on request
+plots: all gds
+	signoff sim signoff/arosh.toml gain walk wakeup rate --corner tt -j 2 --out $(BUILD)/plots
+	$(PYTHON) -m arosh.plots $(BUILD)/plots --out doc
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

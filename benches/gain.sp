@@ -29,7 +29,11 @@ set baseline = "$&baseline"
 set cso_rest = "$&cso_rest"
 echo "baseline_v = $baseline"
 
-foreach q 5 10 20 50 100 115
+* Pulse shapes for the datasheet
+set wr_singlescale
+set wr_vecnames
+
+foreach q 1 5 10 20 50 100 115
   alterparam charge = $q
   reset
   tran 0.1n 400n
@@ -39,6 +43,7 @@ foreach q 5 10 20 50 100 115
   * CSO 8 ns after the pulse, where the reset's 0.3 to 0.6 us decay has
   * taken 2 to 3 % of the step
   meas tran cso_peak find v(xch.cso) at=110n
+  wrdata gain_wave_{$q}.txt v(xch.sho)
   let peak_mv = (peak - $baseline) * 1000
   set peak$q = "$&peak_mv"
   if $q = 10

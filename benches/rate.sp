@@ -69,6 +69,11 @@ xleak vdd in_leak sho_leak rate_chain
 save v(xtb.xch.sho) v(sho_leak) v(disc) v(hit) v(baseline)
 tran 1n 6.25u
 
+* Waveforms for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata rate_wave.txt v(xtb.xch.sho) v(sho_leak) v(hit) v(baseline)
+
 * Threshold above the quiet baseline, placed against the BASELINE pin
 meas tran fire_time when v(disc)=0.9 rise=1 from=1.0u to=1.8u
 meas tran sho_fire find v(xtb.xch.sho) at=$&fire_time

@@ -64,6 +64,11 @@ save v(pd) v(gate) v(fast_csa) v(fast_shaper)
 +    v(in_low) v(in_high) v(in_ref) v(xlow.sho) v(xhigh.sho) v(xref.sho)
 tran 2n 5u
 
+* Waveforms for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata wakeup_wave.txt v(pd) v(fast_csa) v(gate) v(in_low) v(in_high) v(xlow.sho) v(xhigh.sho) v(xref.sho)
+
 meas tran pd_release when v(pd)=0.9 fall=1
 meas tran gate_rise when v(gate)=0.9 rise=1
 meas tran fast_open when v(fast_csa)=0.9 fall=1

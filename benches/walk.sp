@@ -26,7 +26,7 @@ xq100 anode arosh_charge charge_fc=100 arrival_ns=5200
 xtb vdd pd thr baseline anode shd hit disc arosh_testbed vdd={vdd} fast_cycles=20 settle_cycles=20
 
 .control
-save v(xtb.xch.sho) v(thr) v(disc) v(hit) v(vdd) v(baseline)
+save v(xtb.xch.sho) v(thr) v(disc) v(hit) v(vdd) v(baseline) v(xtb.shift) v(xtb.gate)
 tran 0.2n 5.5u
 
 * Threshold above the armed baseline. THR is placed against the BASELINE
@@ -53,5 +53,8 @@ let sho = v(xtb.xch.sho)
 set wr_singlescale
 set wr_vecnames
 wrdata walk_wave.txt hit sho
+
+* Hit timing for the datasheet
+wrdata walk_timing.txt v(disc) v(xtb.shift) v(xtb.gate) v(hit) sho
 .endc
 .end

@@ -1,0 +1,612 @@
+===========================
+AROSH readout channel
+===========================
+
+1. Description
+==============
+
+AROSH is one readout channel for a gas-filled detector, delivered as a hard
+macro in SKY130 for a supply of 1.7 to 1.9 V and -40 to 105 C. Negative
+charge from a 30 pF detector is integrated by a charge-sensitive amplifier
+(CSA), shaped by a third-order semi-Gaussian shaper with a 25 ns peaking
+time and compared with a threshold by a sub-hysteresis discriminator. The
+leading edge of HIT carries the time of the hit. A sequencer clocked at
+100 MHz wakes the channel from power-down, keeps it disarmed until the
+baseline has settled, moves the comparator's window up after each hit and
+re-arms it after a programmable lockout.
+
+The discriminator counts pulses smaller than its own hysteresis. Its
+cross-coupled load is split into six equal sections, three on each side
+while armed. After a hit SHIFT moves one section across (4:2), which lifts
+the lower trip point above the baseline, so the comparator resets as soon
+as the pulse falls back and a second small pulse 500 ns later is seen.
+
+The blocks are shown in Figure 1. The bias generator (arosh_bias) sinks
+10 uA from each block's IB pin, and every block mirrors it locally. The CSA
+(arosh_csa) has a current-limited transconductor reset whose scaled copy
+cancels the reset's pole at the shaper input. The shaper (arosh_shaper) is
+an active CR-RC stage and a multiple-feedback biquad on two Miller op-amps
+(arosh_opamp), with a baseline servo that holds SHO at the BASELINE pin. THR
+is set against BASELINE, so a supply change moves both together.
+
+.. figure:: block_diagram.png
+
+   Figure 1. Blocks and signals of the channel
+
+2. Pin description
+==================
+
+The analog top, arosh_channel, has the ports below in subcircuit order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 26 46
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.7 to 1.9 V
+     - Supply and ground
+   * - PD
+     - in
+     - logic
+     - Power-down, active high, also the sequencer's pd
+   * - IN
+     - in
+     - about VDD - 0.8 V
+     - Detector anode, 30 pF, negative charge
+   * - THR
+     - in
+     - BASELINE + threshold
+     - Threshold voltage, referred to BASELINE
+   * - BASELINE
+     - out
+     - 0.195 VDD, up to about 10 pF
+     - Buffered baseline reference, equal to the rest level of SHO within
+       the servo's offset
+   * - TRIM0 to TRIM4
+     - in
+     - logic
+     - Threshold trim, sign and magnitude, TRIM4 the sign, about 1 mV a
+       step at tt
+   * - FAST_CSA
+     - in
+     - logic
+     - Closes the CSA's switch after power-down (sequencer's fast_csa)
+   * - FAST_SHAPER
+     - in
+     - logic
+     - Servo's fast path and the reference filter bypass (fast_shaper)
+   * - SHIFT
+     - in
+     - logic
+     - Moves the comparator window from 3:3 to 4:2 (shift)
+   * - GATE
+     - in
+     - logic
+     - Arms HIT (gate)
+   * - DISC
+     - out
+     - logic
+     - Raw comparator output, to the sequencer's disc
+   * - HIT
+     - out
+     - logic
+     - DISC and GATE, asynchronous to the clock
+
+The sequencer, arosh_seq, has the ports below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 68
+
+   * - Pin
+     - Direction
+     - Function
+   * - clk
+     - in
+     - 100 MHz clock
+   * - rst_n
+     - in
+     - Asynchronous reset, active low
+   * - pd
+     - in
+     - Power-down, forces SLEEP at once, release synchronised by two
+       flip-flops
+   * - disc
+     - in
+     - Comparator output, through a two flip-flop synchroniser
+   * - cfg_fast[8:0]
+     - in
+     - Cycles of FAST after the release of pd
+   * - cfg_settle[8:0]
+     - in
+     - Cycles of low disc before arming
+   * - cfg_lockout[5:0]
+     - in
+     - Cycles of low disc between the comparator's reset and re-arming
+   * - cfg_shd
+     - in
+     - 1 moves the window after a hit, 0 keeps 3:3
+   * - fast_csa, fast_shaper
+     - out
+     - FAST of the CSA, and FAST of the shaper, which lasts half of
+       cfg_fast longer
+   * - shift, gate
+     - out
+     - Window shift and HIT enable
+
+3. Functional description
+=========================
+
+3.1 Sequencer states
+--------------------
+
+The states are entered on levels, never on edges, so a comparator that is
+still high when a count ends holds the state instead of hanging the
+channel. The next table lists them in order with their outputs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 8 8 8 8 56
+
+   * - State
+     - fast_csa
+     - fast_shaper
+     - shift
+     - gate
+     - Leaves when
+   * - SLEEP
+     - 0
+     - 0
+     - 1
+     - 0
+     - pd has been low for two clock edges
+   * - FAST
+     - 1
+     - 1
+     - 1
+     - 0
+     - cfg_fast cycles have passed
+   * - HANDOVER
+     - 0
+     - 1
+     - 1
+     - 0
+     - cfg_fast / 2 cycles have passed
+   * - SETTLE
+     - 0
+     - 0
+     - 1
+     - 0
+     - cfg_settle cycles of low disc have been counted
+   * - REARM
+     - 0
+     - 0
+     - 0
+     - 0
+     - after 4 cycles, to ARMED if disc stayed low, else to FIRED
+   * - ARMED
+     - 0
+     - 0
+     - 0
+     - 1
+     - disc is high (to FIRED)
+   * - FIRED
+     - 0
+     - 0
+     - cfg_shd
+     - 1
+     - disc is low (to LOCKOUT); gate falls after 100 cycles of high disc
+   * - LOCKOUT
+     - 0
+     - 0
+     - cfg_shd
+     - 0
+     - cfg_lockout cycles of low disc have been counted (to REARM)
+
+A high pd forces SLEEP from any state, with or without a clock. A pulse
+already in flight while REARM ends is dropped rather than timed late.
+
+The configuration inputs are static and are listed below with the values
+used in every run of this datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 12 12 46
+
+   * - Input
+     - Bits
+     - Range
+     - Default
+     - Unit
+   * - cfg_fast
+     - 9
+     - 0 to 511
+     - 200
+     - clock cycles
+   * - cfg_settle
+     - 9
+     - 0 to 511
+     - 100
+     - clock cycles of low disc
+   * - cfg_lockout
+     - 6
+     - 0 to 63
+     - 10
+     - clock cycles of low disc
+   * - cfg_shd
+     - 1
+     - 0, 1
+     - 1
+     - window shift enable
+
+3.2 Wake-up
+-----------
+
+After PD falls the bias starts within about 0.3 us. The CSA's switch holds
+IN at its operating point while the bias filters settle, and opens after
+cfg_fast cycles. The servo's fast path stays on for half as long again to
+absorb the step of the reset taking over the detector's leakage. GATE rises
+after cfg_settle more cycles. Figure 2 shows the wake-up at tt from the
+wakeup testbench (sequencer as RTL, discriminator extracted, other blocks
+schematic), with IN starting at 0 V and at VDD. SHO is shown against a
+reference channel in the same run that never powers down.
+
+.. figure:: wakeup.png
+
+   Figure 2. Wake-up at tt, wakeup testbench
+
+3.3 Hit timing
+--------------
+
+A hit raises DISC and, through a three-input AND gate with GATE and a latch
+that is transparent only while DISC is low, HIT. The sequencer sees DISC
+two clock edges later, enters FIRED and raises SHIFT, which lifts the
+comparator's lower trip point. When SHO falls below it, DISC and HIT fall,
+and after cfg_lockout cycles and REARM the channel is armed again. Figure 3
+shows the 100 fC hit of the walk testbench at tt.
+
+.. figure:: hit_timing.png
+
+   Figure 3. A 100 fC hit at tt, walk testbench
+
+4. Electrical characteristics
+=============================
+
+4.1 Conditions
+--------------
+
+Every figure is measured at the three corners below. The detector is 30 pF
+with 10 Ohm in series, the charge a current pulse 2 ns wide, and the clock
+100 MHz with 200 ps edges through a kit clock buffer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 42
+
+   * - Corner
+     - Process
+     - VDD
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.8 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - ss
+     - 1.7 V
+     - -40 C
+     - high
+   * - ff_hot
+     - ff
+     - 1.9 V
+     - 105 C
+     - low
+
+4.2 Characteristics
+-------------------
+
+The table gives the smallest and largest figure over the three corners and
+the figure at tt. The analog figures come from `signoff run
+signoff/arosh.toml` in `.ci/run` on a clean clone of commit 12e704a. In
+every testbench that contains it the discriminator is simulated from its
+extracted layout (capacitance only), except csa_loop and shaper_loop, which
+do not contain it. Every other block is simulated from its schematic. The
+source column gives E for a testbench with the extracted discriminator, S
+for one on schematics alone and M for the model. The ENC is an estimate
+from .noise, because ngspice's devices are silent in transient.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 26 8 8 8 14 8 6
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Unit
+     - Source
+   * - ENC, estimate from .noise
+     - 30 pF, 25 ns
+     - 990.3
+     - 1144
+     - 1380
+     - at most 1500
+     - e- rms
+     - S
+   * - Charge gain
+     - 5 to 50 fC fit
+     - 7.215
+     - 8.095
+     - 8.763
+     - 6.8 to 9.2
+     - mV/fC
+     - E
+   * - Hits from two 3 fC pulses
+     - 500 ns apart, threshold 12 mV
+     - 2
+     - 2
+     - 2
+     - exactly 2
+     - hits
+     - E
+   * - Armed hysteresis, double-pulse run
+     - THR ramp, cfg_shd 0
+     - 30.67
+     - 38.64
+     - 39.32
+     - at least 24
+     - mV
+     - E
+   * - Threshold above baseline, double-pulse run
+     - placed from the trip point
+     - 11.75
+     - 11.75
+     - 11.91
+     - 11 to 13
+     - mV
+     - E
+   * - Time walk
+     - 5 to 100 fC, threshold 12 mV
+     - 6.756
+     - 7.616
+     - 9.576
+     - at most 12
+     - ns
+     - E
+   * - Threshold offset sigma at SHO
+     - before trim, 50 samples, tt only
+     - 
+     - 3.613
+     - 
+     - at most 4
+     - mV
+     - E
+   * - Wake-up time
+     - PD release to armed
+     - 4.063
+     - 4.063
+     - 4.063
+     - at most 5
+     - us
+     - E
+   * - Baseline error when armed
+     - IN from 0 V and from VDD
+     - 0.5666
+     - 2.389
+     - 2.389
+     - at most 3
+     - mV
+     - E
+   * - Active power
+     - armed, idle, 100 MHz, tt only
+     - 
+     - 8.611
+     - 
+     - at most 9
+     - mW
+     - E
+   * - Hits from 1, 5, 20, 100 fC
+     - threshold 12 mV
+     - 3
+     - 3
+     - 3
+     - exactly 3
+     - hits
+     - E
+   * - CSA loop phase margin
+     - 30 pF
+     - 63.65
+     - 65.57
+     - 71.69
+     - at least 45
+     - deg
+     - S
+   * - Shaper op-amp phase margin
+     - worst stage
+     - 60.16
+     - 71.41
+     - 71.41
+     - at least 45
+     - deg
+     - S
+   * - Bias start-up
+     - from PD release and a 10 us supply ramp
+     - 157.6
+     - 200.3
+     - 290.9
+     - at most 1000
+     - ns
+     - S
+   * - Power-down current (stretch)
+     - PD high, clock stopped, ff_hot only
+     - 
+     - 5.415
+     - 
+     - at most 5
+     - uA
+     - E
+   * - HIT lag behind DISC
+     - pulses in lockout and at re-arming
+     - 0.26
+     - 0.3
+     - 0.44
+     - at most 2
+     - ns
+     - E
+   * - Hit after a stuck-comparator test
+     - 20 fC
+     - 1
+     - 1
+     - 1
+     - exactly 1
+     - hits
+     - E
+   * - HIT held by a stuck comparator
+     - FIRED time-out
+     - 1031
+     - 1031
+     - 1031
+     - at most 1500
+     - ns
+     - E
+   * - Comparator armed hysteresis
+     - disc_window, from arosh_bias
+     - 29.15
+     - 37.25
+     - 37.25
+     - at least 24
+     - mV
+     - E
+   * - Lift less hysteresis plus 6 mV
+     - disc_window
+     - 12.05
+     - 19.87
+     - 51.16
+     - at least 0
+     - mV
+     - E
+   * - Lift margin, mean less 3 sigma
+     - 20 samples, ss_cold only
+     - 
+     - 3.118
+     - 
+     - at least 0
+     - mV
+     - E
+   * - Comparator delay difference
+     - 10 mV against 500 mV overdrive, ss_cold only
+     - 
+     - 4.331
+     - 
+     - at most 2.5 (missed)
+     - ns
+     - E
+   * - Gain change at 50 nA detector current
+     - 5 fC
+     - 0.11
+     - 0.1803
+     - 0.2233
+     - -5 to 5
+     - %
+     - E
+   * - 3 fC hits in a 20 fC train at 1 MHz
+     - threshold 12 mV
+     - 3
+     - 3
+     - 3
+     - exactly 3
+     - hits
+     - E
+   * - Undershoot after 100 fC
+     - of the peak
+     - 0.08911
+     - 0.167
+     - 0.2027
+     - at most 1
+     - %
+     - E
+   * - Threshold shift over VDD
+     - 1.7 to 1.9 V, THR fixed, tt only
+     - 
+     - 0.1859
+     - 
+     - at most 1
+     - mV
+     - E
+
+4.3 Model and logic
+-------------------
+
+MODEL_AND_LOGIC
+
+5. Typical performance curves
+=============================
+
+The curves below come from `signoff sim signoff/arosh.toml gain walk
+wakeup rate --corner tt` (`make plots`), with the discriminator extracted
+and every other block from its schematic, and are drawn by arosh/plots.py.
+Figure 4 shows the shaped pulses from 1 to 100 fC, absolute and normalised
+to their peaks.
+
+.. figure:: pulse_shapes.png
+
+   Figure 4. SHO above its baseline at tt, gain testbench
+
+Figure 5 shows the peak against charge and its deviation from the line
+fitted from 5 to 50 fC, in percent of the 100 fC peak.
+
+.. figure:: gain_linearity.png
+
+   Figure 5. Gain and linearity at tt, gain testbench
+
+Figure 6 shows the delay of the shaped edge at the 12 mV threshold against
+charge, relative to the 100 fC edge, beside the walk of HIT from 5 to
+100 fC measured by the walk testbench. The difference between the two at
+5 fC is the comparator's share of the walk.
+
+.. figure:: walk.png
+
+   Figure 6. Walk against charge at tt
+
+Figure 7 shows SHO during a 20 fC train at 1 MHz with 3 fC pulses between
+the large ones, and the 5 fC pulse of a second channel that carries 50 nA of
+detector current, from the rate testbench.
+
+.. figure:: rate.png
+
+   Figure 7. Rate behaviour at tt, rate testbench
+
+MODEL_CURVES
+
+6. Layout
+=========
+
+The discriminator is drawn by layout/arosh_disc.py with klayout.db and
+signed off by signoff/arosh_disc.toml with zero DRC errors in the kit's
+KLayout deck and in Magic, an LVS match by netgen and its capacitance
+extracted. The input pair is an ABBA array with dummies, the diode loads
+and the six cross-coupled sections share one common-centroid array, and the
+trim current units form a unit array with dummies. The cell measures
+54.2 x 101.1 um (5474.6 um2) with 539.4 fF of wiring capacitance, from
+`.ci/run` of commit 12e704a. The bias generator, the CSA, the shaper and
+the HIT gates are not drawn yet.
+
+.. figure:: arosh_disc_layout.png
+
+   Figure LAYOUT_NUMBER. Layout of arosh_disc
+
+SEQUENCER_LAYOUT
+
+7. Limitations
+==============
+
+LIMITATIONS
