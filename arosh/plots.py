@@ -30,10 +30,12 @@ def run_folder(runs, bench, corner):
 
 
 def printed(folder, name):
-    match = re.search(rf"^{re.escape(name)} = (\S+)", (folder / "run.log").read_text(), re.M)
-    if not match:
-        raise MeasurementError(f"{folder}/run.log: {name} not printed")
-    return float(match.group(1))
+    for log in ("run.log", "post.log"):
+        path = folder / log
+        match = re.search(rf"^{re.escape(name)} = (\S+)", path.read_text(), re.M) if path.is_file() else None
+        if match:
+            return float(match.group(1))
+    raise MeasurementError(f"{folder}: {name} not printed")
 
 
 def first_crossing(time, signal, level):
@@ -152,12 +154,15 @@ def plot_gain(folder, out):
 def plot_walk(waves, walk_folder, out):
     charges = np.array(CHARGES_FC[1:])
     crossing = np.array([first_crossing(*waves[q], THRESHOLD_MV) for q in charges])
+    hits = [printed(walk_folder, f"hit_{q}fc_ns") for q in (5, 100)]
+    edges = [printed(walk_folder, f"sho_cross_{q}fc_ns") for q in (5, 100)]
+    walk = printed(walk_folder, "walk_ns")
 
     figure, axes = plt.subplots(figsize=SIZE)
-    axes.plot(charges, crossing - crossing[-1], "o-", label="shaped edge at 12 mV (gain run)")
-    walk = printed(walk_folder, "walk_ns")
-    axes.plot([5, 100], [walk, 0], "s", label=f"HIT, walk run: {walk:.2f} ns")
-    axes.set(xscale="log", xlabel="charge (fC)", ylabel="delay after the 100 fC edge (ns)")
+    axes.plot(charges, crossing, "o-", label="SHO at 12 mV, gain run")
+    axes.plot([5, 100], edges, "s", label="SHO at the placed threshold, walk run")
+    axes.plot([5, 100], hits, "D-", label=f"HIT, walk run, walk {walk:.2f} ns")
+    axes.set(xscale="log", xlabel="charge (fC)", ylabel="time after the charge (ns)")
     axes.legend(fontsize=8)
     axes.grid(alpha=0.3, which="both")
     save(figure, out)

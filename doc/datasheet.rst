@@ -568,10 +568,11 @@ fitted from 5 to 50 fC, in percent of the 100 fC peak.
 
    Figure 5. Gain and linearity at tt, gain testbench
 
-Figure 6 shows the delay of the shaped edge at the 12 mV threshold against
-charge, relative to the 100 fC edge, beside the walk of HIT from 5 to
-100 fC measured by the walk testbench. The difference between the two at
-5 fC is the comparator's share of the walk.
+Figure 6 shows when the shaped edge crosses 12 mV against charge, and the
+HIT edges of the walk testbench at 5 and 100 fC with the SHO crossings at
+the threshold placed in that run. The gap between a HIT edge and its SHO
+crossing is the comparator's delay, which is longer at the small overdrive
+of 5 fC.
 
 .. figure:: walk.png
 
