@@ -72,6 +72,20 @@ layout_png: $(BUILD)/gds/arosh_disc.gds layout/arosh_disc_png.py
 	$(KLAYOUT_PYTHON) layout/arosh_disc_png.py --gds $< --out doc/arosh_disc_layout.png
 
 # ----------------------------------------------------------------------------
+# Sequencer through the stock OpenROAD flow
+# ----------------------------------------------------------------------------
+
+.PHONY: flow flow_png
+
+flow:
+	bash flow/run.sh $(BUILD)/flow
+
+# The picture in doc/ is committed, so it is remade only on request
+flow_png:
+	$(KLAYOUT_PYTHON) flow/arosh_seq_png.py --gds $(BUILD)/flow/results/sky130hd/arosh_seq/base/6_final.gds \
+	  --out doc/arosh_seq_layout.png
+
+# ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
