@@ -21,7 +21,7 @@ def main():
     parser = argparse.ArgumentParser(description="Render the routed arosh_seq to PNG")
     parser.add_argument("--gds", type=Path, default=Path("build/flow") / RESULTS)
     parser.add_argument("--out", type=Path, default=Path("doc/arosh_seq_layout.png"))
-    parser.add_argument("--size", type=int, default=700)
+    parser.add_argument("--size", type=int, default=600)
     args = parser.parse_args()
 
     if not args.gds.is_file():

@@ -80,17 +80,7 @@ done
 # Routing violations
 # ----------------------------------------------------------------------------
 
-# The router writes its report only at the end, and leaves it empty when
-# clean, so the count is also taken from its log and both must agree.
-drc_report="$reports/5_route_drc.rpt"
-route_log="$logs/5_2_route.log"
-[ -f "$drc_report" ] || fail "no router report $drc_report"
-[ -f "$route_log" ] || fail "no router log $route_log"
-reported=$(grep -c "violation type:" "$drc_report" || true)
-logged=$(sed -nE "s/.*Number of violations = ([0-9]+).*/\1/p" "$route_log" | tail -n 1)
-[ -n "$logged" ] || fail "no violation count in $route_log"
-[ "$reported" -eq "$logged" ] || fail "router report ($reported) and log ($logged) disagree"
-echo "route_violations = $reported"
+bash flow/route_violations.sh "$reports/5_route_drc.rpt" "$logs/5_2_route.log"
 
 # CPU time of the whole run, all processes together
 times > "$out/times.txt"

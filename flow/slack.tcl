@@ -19,16 +19,29 @@ read_spef $::env(AROSH_SPEF)
 
 # Parasitics
 # A driver without parasitics is accepted only where its pin is left open,
-# such as the tree's dummy loads and the unused half of a tie cell.
+# such as the tree's dummy loads and the unused half of a tie cell. A net
+# whose loads are not all reached by its parasitics is never accepted.
 sta::redirect_string_begin
 report_parasitic_annotation -report_unannotated
 set annotation [sta::redirect_string_end]
+set sections 0
 foreach line [split $annotation "\n"] {
+  if {[regexp {^Found (\d+) (partially )?unannotated drivers} $line -> count partial]} {
+    incr sections
+    if {$partial ne "" && $count > 0} {
+      error "$count drivers with partial parasitics"
+    }
+    continue
+  }
   set pin_name [string trim $line]
-  if {$pin_name eq "" || [string match "Found *" $pin_name]} continue
-  if {[[get_pins $pin_name] net] ne "NULL"} {
+  if {$pin_name eq ""} continue
+  set pin [get_pins -quiet $pin_name]
+  if {[llength $pin] == 0 || [$pin net] ne "NULL"} {
     error "no parasitics on the net of $pin_name"
   }
+}
+if {$sections != 2} {
+  error "unreadable parasitic annotation report"
 }
 
 # Constraints
