@@ -1,6 +1,8 @@
-# ============================================================================
+# =====================================================================
+# ----------------------------------------------------------------------------
 # Makefile  Build, test and sign-off of the AROSH channel
-# ============================================================================
+# =====================================================================
+# ----------------------------------------------------------------------------
 
 PDK_ROOT  ?= /opt/pdk
 KIT_HD    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
@@ -79,6 +81,20 @@ layout_png: $(BUILD)/gds/arosh_disc.gds layout/arosh_disc_png.py
 plots: all gds
 	signoff sim signoff/arosh.toml gain walk wakeup rate --corner tt -j 2 --out $(BUILD)/plots
 	$(PYTHON) -m arosh.plots $(BUILD)/plots --out doc
+
+# ----------------------------------------------------------------------------
+# Sequencer through the stock OpenROAD flow
+# ----------------------------------------------------------------------------
+
+.PHONY: flow flow_png
+
+flow:
+	bash flow/run.sh $(BUILD)/flow
+
+# The picture in doc/ is committed, so it is remade only on request
+flow_png:
+	$(KLAYOUT_PYTHON) flow/arosh_seq_png.py --gds $(BUILD)/flow/results/sky130hd/arosh_seq/base/6_final.gds \
+	  --out doc/arosh_seq_layout.png
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
