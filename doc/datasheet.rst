@@ -247,14 +247,39 @@ used in every run of this datasheet.
 3.2 Wake-up
 -----------
 
-After PD falls the bias starts within about 0.3 us. The CSA's switch holds
-IN at its operating point while the bias filters settle, and opens after
-cfg_fast cycles. The servo's fast path stays on for half as long again to
-absorb the step of the reset taking over the detector's leakage. GATE rises
-after cfg_settle more cycles. Figure 2 shows the wake-up at tt from the
-wakeup testbench (sequencer as RTL, discriminator extracted, other blocks
-schematic), with IN starting at 0 V and at VDD. SHO is shown against a
-reference channel in the same run that never powers down.
+After PD falls the bias starts within 0.16 to 0.29 us. The CSA's switch
+holds IN at its operating point while the bias filters settle, and opens
+after cfg_fast cycles. The servo's fast path stays on for half as long
+again to absorb the step of the reset taking over the detector's leakage.
+GATE rises after cfg_settle more cycles and REARM. The next table gives the
+events at tt with the default configuration, from the wakeup testbench
+(`make plots`, sequencer as RTL, discriminator extracted, other blocks
+schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Event
+     - Clock cycles
+     - Time after PD falls
+   * - Bias currents up (startup testbench)
+     - 
+     - 0.20 us
+   * - FAST_CSA falls, the CSA's switch opens
+     - 202
+     - 2.02 us
+   * - FAST_SHAPER falls, the servo's fast path lets go
+     - 302
+     - 3.02 us
+   * - GATE rises, the channel is armed
+     - 407
+     - 4.06 us
+
+Figure 2 shows the wake-up at tt with IN starting at 0 V and at VDD. PD
+falls at 0.5 us. SHO is shown against a reference channel in the same run
+that never powers down. At GATE it is within 0.49 mV (from 0 V) and
+2.39 mV (from VDD) of the reference.
 
 .. figure:: wakeup.png
 
@@ -546,7 +571,53 @@ from .noise, because ngspice's devices are silent in transient.
 4.3 Model and logic
 -------------------
 
-MODEL_AND_LOGIC
+The sequencer's rows are given in the next table. seq_bench and seq_reset
+are Icarus simulations of the RTL, and the flow figures come from the
+routed layout of the stock OpenROAD flow on sky130hd, timed in OpenSTA with
+a 5% derate at the kit's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C,
+1.95 V) views with the flow's extracted parasitics. They come from
+`signoff sim signoff/arosh.toml seq_bench seq_reset` and `signoff sim
+signoff/arosh.toml flow` on the trees of commits 7d4bbbd and 01d8fd7,
+whose RTL is that of this release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 20 25
+
+   * - Parameter
+     - Value
+     - Limit
+     - Unit
+   * - seq_bench failures, in 474 294 checks
+     - 0
+     - at most 0
+     - failures
+   * - Unknown outputs after reset and PD
+     - 0
+     - at most 0
+     - outputs
+   * - Setup slack, slow corner
+     - 3.792
+     - at least 0
+     - ns
+   * - Hold slack, slow corner
+     - 0.113
+     - at least 0
+     - ns
+   * - Setup slack, fast corner
+     - 5.213
+     - at least 0
+     - ns
+   * - Hold slack, fast corner
+     - 0.165
+     - at least 0
+     - ns
+   * - Routing violations after detailed routing
+     - 0
+     - at most 0
+     - violations
+
+MODEL_TABLE
 
 5. Typical performance curves
 =============================
@@ -605,9 +676,40 @@ the HIT gates are not drawn yet.
 
    Figure LAYOUT_NUMBER. Layout of arosh_disc
 
-SEQUENCER_LAYOUT
+The sequencer is placed and routed by the stock flow in a core of 72.7 x
+70.7 um, with 208 cells and 70 tap cells (2157 um2 of cells), from the same
+flow run. Its GDS is not committed.
+
+.. figure:: arosh_seq_layout.png
+
+   Figure SEQ_LAYOUT_NUMBER. Routed arosh_seq
 
 7. Limitations
 ==============
 
-LIMITATIONS
+The following figures are not met or were not run. Each stays listed in
+signoff/pending with its reason.
+
+* The comparator's delay difference between 10 and 500 mV of overdrive is
+  4.33 ns at ss_cold on the extracted discriminator against 2.5 ns (2.43 ns
+  on the schematic). The wiring of the two regenerating nodes, about 45 fF
+  each, sets it. Three layout and sizing attempts gave 4.33 to 4.89 ns. The
+  channel's walk, which includes this delay, is 9.58 ns at ss_cold against
+  12 ns.
+* The power-down current is 5.41 uA at ff_hot against the stretch aim of
+  5 uA, mostly subthreshold leakage of the shaper op-amps' low-threshold
+  tails.
+* At corners that cross the locked ones (`make crossed`, schematic) the
+  comparator's window is 6.6 mV at fs_hot, its delay difference 2.88 to
+  3.45 ns at the hot crossings, and the gain 9.33 mV/fC at ss with low
+  resistors and capacitors.
+* The drawn discriminator's own sign-off stays open because its testbench
+  needs arosh_bias, which is not drawn. The bias generator, CSA, shaper and
+  HIT gates are simulated from their schematics with estimated wire loads.
+* The ENC is an estimate from .noise, and the noise of the clocked parts is
+  not simulated. The detector's 10 Ohm series resistance is noiseless in
+  the noise testbench.
+* The sequencer's slow timing view is the kit's ss at 1.60 V and 100 C,
+  below the channel's lowest supply. A change of the configuration inputs
+  while the channel is awake was not simulated. The flow's layout was not
+  checked by LVS.
