@@ -103,7 +103,14 @@ corner to doc/operating_points.rst, and `make crossed` runs each block's
 shortest bench at eight corners that cross the locked ones (slow and cold at
 the high supply, fast and hot at the low supply, passives against
 transistors, skewed process) and writes the verdicts to
-doc/crossed_corners.rst.
+doc/crossed_corners.rst. `make plots` runs the gain, walk, wakeup and rate
+testbenches at tt and draws the datasheet's curves into doc/ with
+arosh/plots.py, and `make flow` runs the sequencer through the stock
+OpenROAD flow into build/flow.
+
+The datasheet is doc/datasheet.rst. The sequencer's states, registers and
+verification are described in doc/sequencer.rst, and its physical flow in
+doc/sequencer_flow.rst.
 
 ## 4 Results
 
@@ -161,6 +168,15 @@ build/signoff/arosh` from that run.
 | Largest undershoot after 100 fC, in percent of its peak | at most 1 | 0.167 | 0.08911 | 0.2027 | % | met on the schematic | schematic |
 | Threshold above the baseline over VDD 1.7 to 1.9 V, THR fixed against BASELINE | at most 1 | 0.1859 |  |  | mV | met on the schematic | schematic |
 
+The logic rows were measured after that run, by `signoff sim
+signoff/arosh.toml seq_bench seq_reset` on the tree of commit 7d4bbbd and
+`signoff sim signoff/arosh.toml flow` on the tree of commit 01d8fd7, with
+the RTL of this release. seq_bench makes 474294 checks against its
+reference model with 0 failures, and seq_reset finds 0 unknown outputs in
+7252 checks. The routed sequencer has 3.792 ns of setup slack and 0.113 ns
+of hold slack at the slow corner, 5.213 ns and 0.165 ns at the fast corner,
+with the 5% derate, and 0 routing violations. All seven rows are met.
+
 The drawn discriminator's own row, from `signoff run signoff/arosh_disc.toml`
 in the same run, is 37.25, 29.03 and 36.20 mV (at least 24) at tt, ss_cold
 and ff_hot. It stays open because the bench's bias generator, arosh_bias, is
@@ -201,7 +217,8 @@ layout/arosh_disc_png.py (`make layout_png`).
 ## 6 Tools
 
 ngspice 45 with d_cosim and Icarus Verilog 13 (libvvp), Yosys with
-read_slang, GNU Make, Python 3 with venv, KLayout's Python module (in
+read_slang, OpenROAD with OpenSTA and OpenROAD-flow-scripts in `$FLOW_HOME`
+(default `/opt/orfs/flow`), GNU Make, Python 3 with venv, KLayout's Python module (in
 `$PYTHON_EXE`), Magic and Netgen, and the SKY130 PDK in `$PDK_ROOT` (default
 `/opt/pdk`). `make setup` creates `build/venv` with the packages of
 `requirements.txt`.
@@ -214,10 +231,10 @@ The directories are listed below.
 |---|---|
 | cells/ | One block a file, with the reason for each size beside the device |
 | rtl/ | arosh_seq.sv and its d_cosim wrapper |
-| benches/ | ngspice testbenches, detector, clock and sequencer models |
-| arosh/ | ENC and walk measurement, gate-level netlist writer, results table, operating-point and crossed-corner records |
-| flow/ | Yosys synthesis script |
-| tests/ | pytest, own inputs in tests/cases/ |
+| benches/ | ngspice testbenches, detector, clock and sequencer models, the sequencer's Icarus testbenches |
+| arosh/ | ENC and walk measurement, gate-level netlist writer, results table, operating-point and crossed-corner records, datasheet curves |
+| flow/ | Yosys synthesis script for the ngspice netlist, and the stock OpenROAD flow's script, configuration and constraints |
+| tests/ | pytest, own inputs in tests/cases/, planted faults in tests/faults/ |
 | layout/ | The discriminator's drawing script and its picture |
 | signoff/ | arosh.toml, arosh_disc.toml, the locked limits, pending |
-| doc/ | design review record, design failures |
+| doc/ | datasheet and its curves, sequencer records, design review record, design failures, attempts at missed rows |
