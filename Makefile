@@ -103,5 +103,14 @@ oppoint: all
 crossed: all gds
 	$(PYTHON) -m arosh.crossed --out doc/crossed_corners.rst
 
+# The model's threshold scans, pile-up and ENC against the detector, from
+# its block runs at tt, written to doc/. A failed run is written down too.
+.PHONY: model_records
+model_records: all gds
+	status=0; \
+	signoff sim signoff/arosh.toml model --corner tt -j 2 --out $(BUILD)/model_records || status=$$?; \
+	$(PYTHON) -m arosh.model_records --status $$status \
+	  --parameters $(BUILD)/model_records/spec/model/tt/parameters.json --out doc/model_records.rst
+
 clean:
 	rm -rf $(BUILD)
