@@ -103,7 +103,15 @@ corner to doc/operating_points.rst, and `make crossed` runs each block's
 shortest bench at eight corners that cross the locked ones (slow and cold at
 the high supply, fast and hot at the low supply, passives against
 transistors, skewed process) and writes the verdicts to
-doc/crossed_corners.rst.
+doc/crossed_corners.rst. `make model_records` runs the model bench at tt and
+writes the model's threshold scans, pile-up at rate and ENC against the
+detector capacitance to doc/model_records.rst.
+
+The channel model (arosh/model.py, described in doc/model.rst) takes its
+parameters from the block runs of the command bench `model`, which also
+compares the model's charge gain with a transistor run of the chain at
+every corner (row model_gain) and prints the model's nonlinearity (stretch
+row nonlinearity).
 
 ## 4 Results
 
@@ -215,9 +223,9 @@ The directories are listed below.
 | cells/ | One block a file, with the reason for each size beside the device |
 | rtl/ | arosh_seq.sv and its d_cosim wrapper |
 | benches/ | ngspice testbenches, detector, clock and sequencer models |
-| arosh/ | ENC and walk measurement, gate-level netlist writer, results table, operating-point and crossed-corner records |
+| arosh/ | ENC and walk measurement, channel model and its bench, gate-level netlist writer, results table, operating-point, crossed-corner and model records |
 | flow/ | Yosys synthesis script |
 | tests/ | pytest, own inputs in tests/cases/ |
 | layout/ | The discriminator's drawing script and its picture |
 | signoff/ | arosh.toml, arosh_disc.toml, the locked limits, pending |
-| doc/ | design review record, design failures |
+| doc/ | design review record, design failures, channel model and its records |
