@@ -44,9 +44,8 @@ class ModelError(MeasurementError):
 
 # Every number the model reads, by block. Lists hold polynomial coefficients.
 PARAMETERS = {
-    "csa": ("feedback_f", "drawn_f", "open_loop_gain", "detector_f", "rise_f0_hz", "rise_q", "rise_zero_s",
-            "reset_limit_a",
-            "reset_knee_v", "reset_lag_s", "pole_zero_ratio", "swing"),
+    "csa": ("feedback_f", "drawn_f", "open_loop_gain", "detector_f", "rise_f0_hz", "rise_q",
+            "rise_zero_s", "reset_limit_a", "reset_knee_v", "reset_lag_s", "pole_zero_ratio", "swing"),
     "shaper": ("input_f", "stage1_gain", "stage1_tau_s", "stage1_lag_f0_hz", "stage1_lag_q", "stage2_gain",
                "stage2_f0_hz", "stage2_q", "stage2_lag_s", "servo_zero_hz", "servo_f0_hz", "servo_q",
                "swing"),
@@ -228,7 +227,7 @@ def csa_response(current, step_s, csa):
         for power, coefficient in enumerate(coefficients, start=1):
             factor += coefficient * linear ** power
         voltage = linear * factor
-        target = limit * math.tanh(voltage / knee)
+        target = float(reset_current(voltage, limit, knee))
         reset = target + (reset - target) * lag
         output[index] = voltage
         reset_trace[index] = reset
@@ -244,8 +243,9 @@ def shaper_sections(shaper):
 
     Stage 1 turns its input current into -G1 tau1 / Cin / (1 + s tau1), and
     stage 2 multiplies by -G2 times the complex pair, so the signs cancel.
-    Each op-amp adds its own lag, a pole pair in stage 1. The baseline servo removes the lowest
-    frequencies, and its fast path lifts those below its zero.
+    Each op-amp adds its own lag, a pole pair in stage 1. The baseline servo
+    removes the lowest frequencies, and its fast path lifts those below its
+    zero.
     """
     transimpedance = shaper["stage1_gain"] * shaper["stage1_tau_s"] / shaper["input_f"]
     w_servo = 2 * math.pi * shaper["servo_f0_hz"]
@@ -254,7 +254,8 @@ def shaper_sections(shaper):
         resonator(shaper["stage1_lag_f0_hz"], shaper["stage1_lag_q"]),
         resonator(shaper["stage2_f0_hz"], shaper["stage2_q"]),
         low_pass(shaper["stage2_lag_s"]),
-        ([1.0, 2 * math.pi * shaper["servo_zero_hz"], 0.0], [1.0, w_servo / shaper["servo_q"], w_servo * w_servo]),
+        ([1.0, 2 * math.pi * shaper["servo_zero_hz"], 0.0],
+         [1.0, w_servo / shaper["servo_q"], w_servo * w_servo]),
     ]
 
 

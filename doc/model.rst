@@ -414,15 +414,17 @@ while the chain compresses by about 0.5 %, so the gain error is largest at
 tests/faults/half_feedback_cap.patch draws the CSA's feedback capacitor
 11.07 um square, half the area of the 15.65 um square of the design, and
 the [[fault]] in signoff/arosh.toml holds it to the charge_gain row. In a
-patched copy of the project's cells, benches and model as committed in
-9ca822c, ``signoff sim signoff/arosh.toml gain model --corner tt -j 2`` gave a charge gain of 15.40 mV/fC (at most
-9.2), so the row is missed. The model shows the fault in its CSA
-parameters: the drawn Cf reads 0.252 pF and the effective Cf 0.254 pF,
-against 0.499 and 0.503 pF, and the model's gain is 16.24 mV/fC against
-15.45 mV/fC on transistors (gain error 4.73 %). The pole-zero copy no
-longer matches ``Cin / Cf``, and at 100 fC SHO reaches 1.40 V, so the
-model's nonlinearity rises to 6.1 %. The fault was run at tt alone by
-hand; signoff runs it at every corner.
+patched copy of the tree of commit 9ca822c,
+``signoff sim signoff/arosh.toml gain model --corner tt -j 2`` gave a charge
+gain of 15.40 mV/fC (at most 9.2), so the row is missed. The model shows
+the fault in its CSA parameters: the drawn Cf reads 0.252 pF and the
+effective Cf 0.254 pF, against 0.499 and 0.503 pF, the reset's decay time
+falls from 411 to 182 ns, and the model's gain is 16.24 mV/fC against
+15.45 mV/fC on transistors (gain error 4.73 %). With twice the gain, SHO
+reaches 1.40 V at 100 fC on transistors, near the end of its range, and
+the model's nonlinearity rises to 6.1 %, against 3.3 % for the five
+charges of the chain run. The fault was run at tt alone by hand, and
+signoff runs it at every corner.
 
 6 Records
 ---------

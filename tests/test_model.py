@@ -2,7 +2,6 @@
 # test_model.py  Channel model against signals of known answer
 # ============================================================================
 
-import copy
 import json
 import math
 

@@ -263,3 +263,28 @@ def test_gain_error_takes_the_worst_charge(model_peaks, worst):
 def test_gain_error_needs_positive_transistor_peaks():
     with pytest.raises(bench.BenchError):
         bench.gain_error_pct([5, 10], [40.0, 80.0], [40.0, -1.0])
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+def test_bench_without_signoff_settings_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    header = tmp_path / "header.spice"
+    header.write_text("* empty\n")
+    assert bench.main(["--run-dir", str(tmp_path), "--header", str(header), "--netlist", str(header)]) == 1
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    assert bench.main(["--run-dir", str(tmp_path), "--header", str(tmp_path / "none.spice"),
+                       "--netlist", str(header)]) == 1
+
+
+def test_failed_simulation_raises(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* empty\n")
+    runner = bench.Runner(tmp_path / "run", tmp_path, header, header)
+    good = runner.run("good", "R1 a 0 1k\nV1 a 0 1\n.control\nop\necho \"current = $&i(v1)\"\n.endc\n")
+    assert bench.echoed(good, "current") == pytest.approx(-1e-3)
+    with pytest.raises(bench.BenchError):
+        runner.run("bad", "R1 a 0 1k\nX1 a b nosuchcell\n.control\nop\n.endc\n")
