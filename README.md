@@ -103,7 +103,9 @@ corner to doc/operating_points.rst, and `make crossed` runs each block's
 shortest bench at eight corners that cross the locked ones (slow and cold at
 the high supply, fast and hot at the low supply, passives against
 transistors, skewed process) and writes the verdicts to
-doc/crossed_corners.rst. `make plots` runs the gain, walk, wakeup and rate
+doc/crossed_corners.rst. `make model_records` runs the model bench at tt and
+writes the model's threshold scans, pile-up at rate and ENC against the
+detector capacitance to doc/model_records.rst. `make plots` runs the gain, walk, wakeup and rate
 testbenches at tt and draws the datasheet's curves into doc/ with
 arosh/plots.py, and `make flow` runs the sequencer through the stock
 OpenROAD flow into build/flow.
@@ -111,6 +113,12 @@ OpenROAD flow into build/flow.
 The datasheet is doc/datasheet.rst. The sequencer's states, registers and
 verification are described in doc/sequencer.rst, and its physical flow in
 doc/sequencer_flow.rst.
+
+The channel model (arosh/model.py, described in doc/model.rst) takes its
+parameters from the block runs of the command bench `model`, which also
+compares the model's charge gain with a transistor run of the chain at
+every corner (row model_gain) and prints the model's nonlinearity (stretch
+row nonlinearity).
 
 ## 4 Results
 
@@ -232,9 +240,9 @@ The directories are listed below.
 | cells/ | One block a file, with the reason for each size beside the device |
 | rtl/ | arosh_seq.sv and its d_cosim wrapper |
 | benches/ | ngspice testbenches, detector, clock and sequencer models, the sequencer's Icarus testbenches |
-| arosh/ | ENC and walk measurement, gate-level netlist writer, results table, operating-point and crossed-corner records, datasheet curves |
+| arosh/ | ENC and walk measurement, channel model and its bench, gate-level netlist writer, results table, operating-point, crossed-corner and model records, datasheet curves |
 | flow/ | Yosys synthesis script for the ngspice netlist, and the stock OpenROAD flow's script, configuration and constraints |
 | tests/ | pytest, own inputs in tests/cases/, planted faults in tests/faults/ |
 | layout/ | The discriminator's drawing script and its picture |
 | signoff/ | arosh.toml, arosh_disc.toml, the locked limits, pending |
-| doc/ | datasheet and its curves, sequencer records, design review record, design failures, attempts at missed rows |
+| doc/ | datasheet and its curves, channel model and its records, sequencer records, design review record, design failures, attempts at missed rows |
