@@ -253,8 +253,8 @@ after cfg_fast cycles. The servo's fast path stays on for half as long
 again to absorb the step of the reset taking over the detector's leakage.
 GATE rises after cfg_settle more cycles and REARM. The next table gives the
 events at tt with the default configuration, from the wakeup testbench
-(`make plots`, sequencer as RTL, discriminator extracted, other blocks
-schematic).
+(`make plots` on the tree of commit a0290b7, sequencer as RTL,
+discriminator extracted, other blocks schematic).
 
 .. list-table::
    :header-rows: 1
@@ -617,13 +617,81 @@ whose RTL is that of this release.
      - at most 0
      - violations
 
-MODEL_TABLE
+The channel model (arosh/model.py) takes its parameters from block runs at
+each corner and is compared with a transistor run of the chain in the same
+bench. The next table gives its figures from `signoff sim signoff/arosh.toml
+model --corner tt,ss_cold,ff_hot` on the tree of commit 9ca822c, whose
+circuits are those of this release. The block runs simulate the
+discriminator from its extracted layout and the other blocks from their
+schematics. The model's offset counts the comparator's threshold mismatch
+alone, from the kit's coefficients.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+     - Unit
+   * - Gain, model
+     - 8.213
+     - 7.342
+     - 8.757
+     - 
+     - mV/fC
+   * - Gain, transistor chain in the same bench
+     - 8.120
+     - 7.229
+     - 8.794
+     - 
+     - mV/fC
+   * - Gain error of the model, worst of 5 to 100 fC
+     - 1.46
+     - 1.68
+     - 0.85
+     - at most 5
+     - %
+   * - Nonlinearity over 0 to 100 fC, model (stretch)
+     - 0.10
+     - 0.09
+     - 0.43
+     - at most 1
+     - %
+   * - Peaking time, model
+     - 23.8
+     - 28.9
+     - 20.4
+     - 
+     - ns
+   * - ENC at 30 pF, model
+     - 1149
+     - 1007
+     - 1369
+     - 
+     - e- rms
+   * - Walk from 5 to 100 fC, model
+     - 7.03
+     - 8.84
+     - 6.43
+     - 
+     - ns
+   * - Comparator offset sigma, model
+     - 3.40
+     - 3.33
+     - 3.49
+     - 
+     - mV
 
 5. Typical performance curves
 =============================
 
 The curves below come from `signoff sim signoff/arosh.toml gain walk
-wakeup rate --corner tt` (`make plots`), with the discriminator extracted
+wakeup rate --corner tt` (`make plots`) on the tree of commit a0290b7,
+whose circuits and testbenches are those of this release, with the
+discriminator extracted
 and every other block from its schematic, and are drawn by arosh/plots.py.
 Figure 4 shows the shaped pulses from 1 to 100 fC, absolute and normalised
 to their peaks.
@@ -657,7 +725,31 @@ detector current, from the rate testbench.
 
    Figure 7. Rate behaviour at tt, rate testbench
 
-MODEL_CURVES
+The last three curves come from the model with its parameters at tt
+(`make model_records`). Figure 8 shows the hit probability against THR at
+1, 2, 3 and 5 fC, with the noise of the ENC alone and with the untrimmed
+threshold offset added.
+
+.. figure:: model_scurves.png
+
+   Figure 8. Threshold scans at tt, model
+
+Figure 9 shows the ENC against the detector capacitance at the designed
+peaking time.
+
+.. figure:: model_enc_cd.png
+
+   Figure 9. ENC against detector capacitance at tt, model, estimate from
+   .noise
+
+Figure 10 shows the hit efficiency and the gain shift against a Poisson
+rate from 10 kHz to 5 MHz. The reset carries at most 122 nA at tt, so a
+mean detector current above it drives the CSA out of its range, and those
+points are marked saturated.
+
+.. figure:: model_pileup.png
+
+   Figure 10. Pile-up at rate, tt, model
 
 6. Layout
 =========
@@ -674,7 +766,7 @@ the HIT gates are not drawn yet.
 
 .. figure:: arosh_disc_layout.png
 
-   Figure LAYOUT_NUMBER. Layout of arosh_disc
+   Figure 11. Layout of arosh_disc
 
 The sequencer is placed and routed by the stock flow in a core of 72.7 x
 70.7 um, with 208 cells and 70 tap cells (2157 um2 of cells), from the same
@@ -682,7 +774,7 @@ flow run. Its GDS is not committed.
 
 .. figure:: arosh_seq_layout.png
 
-   Figure SEQ_LAYOUT_NUMBER. Routed arosh_seq
+   Figure 12. Routed arosh_seq
 
 7. Limitations
 ==============
