@@ -416,3 +416,14 @@ the servo's offset at 1.71 mV (`signoff sim` of disc_offset, extracted
 discriminator). The extracted netlist draws a new set of random values, as
 in note 1.36, and the spread of the estimate between sample sets is as
 large as the row's margin.
+
+1.41 Model's open-loop gain at ss_cold
+--------------------------------------
+The first cut of the model took the CSA's open-loop gain from the
+difference between the effective feedback capacitance and the drawn one.
+At ss_cold that difference came out negative, because the drawn capacitor
+and the step's own settling differ by more than the open-loop term, and
+the fit failed (`signoff sim` of model at ss_cold, schematic blocks). The
+model bench now measures the gain directly as -v(cso)/v(in) in an AC run at
+100 Hz, 98.2, 101.4 and 87.7 dB at tt, ss_cold and ff_hot, and the model's
+charge gain holds within 1.7 % of the transistors at every corner.
