@@ -427,3 +427,18 @@ the fit failed (`signoff sim` of model at ss_cold, schematic blocks). The
 model bench now measures the gain directly as -v(cso)/v(in) in an AC run at
 100 Hz, 98.2, 101.4 and 87.7 dB at tt, ss_cold and ff_hot, and the model's
 charge gain holds within 1.7 % of the transistors at every corner.
+
+1.42 Power-down current at ff_hot
+---------------------------------
+With PD high the channel drew 5.41 uA at ff_hot, against the stretch aim of
+5 uA (power, schematic). Of the 5.27 uA that a scratch operating point of
+the channel without the sequencer gave, about 1.8 uA came from the two
+op-amps' low-threshold tail and source devices, 216 and 192 um wide, which
+leak with their gates pulled to VDD. A regular-threshold switch now cuts
+their supply in power-down, with a small switch of the same current density
+for the reference diode so that the mirror ratio holds. The switches drop
+3.5 mV at ss_cold and 7.2 mV at ff_hot while active. The power-down current
+is 3.80 uA at ff_hot, the active power 8.59 mW at tt, the gain within
+0.05 % and the shaper's phase margin within 0.4 degrees of their earlier
+values (`signoff sim` of power, gain and shaper_loop at the three corners,
+schematic).
