@@ -343,7 +343,10 @@ signoff/arosh.toml` in `.ci/run` on a clean clone of commit 12e704a. In
 every testbench that contains it the discriminator is simulated from its
 extracted layout (capacitance only), except csa_loop and shaper_loop, which
 do not contain it. Every other block is simulated from its schematic. The
-source column gives E for a testbench with the extracted discriminator, S
+active power, the power-down current and the shaper's phase margin come
+from `signoff sim signoff/arosh.toml power shaper_loop` on the tree of
+commit 6e16452, which added supply switches to the op-amps. The source
+column gives E for a testbench with the extracted discriminator, S
 for one on schematics alone and M for the model. The ENC is an estimate
 from .noise, because ngspice's devices are silent in transient.
 
@@ -434,7 +437,7 @@ from .noise, because ngspice's devices are silent in transient.
    * - Active power
      - armed, idle, 100 MHz, tt only
      - 
-     - 8.611
+     - 8.589
      - 
      - at most 9
      - mW
@@ -457,9 +460,9 @@ from .noise, because ngspice's devices are silent in transient.
      - S
    * - Shaper op-amp phase margin
      - worst stage
-     - 60.16
-     - 71.41
-     - 71.41
+     - 60.56
+     - 71.73
+     - 71.73
      - at least 45
      - deg
      - S
@@ -474,7 +477,7 @@ from .noise, because ngspice's devices are silent in transient.
    * - Power-down current (stretch)
      - PD high, clock stopped, ff_hot only
      - 
-     - 5.415
+     - 3.801
      - 
      - at most 5
      - uA
@@ -788,9 +791,6 @@ signoff/pending with its reason.
   each, sets it. Three layout and sizing attempts gave 4.33 to 4.89 ns. The
   channel's walk, which includes this delay, is 9.58 ns at ss_cold against
   12 ns.
-* The power-down current is 5.41 uA at ff_hot against the stretch aim of
-  5 uA, mostly subthreshold leakage of the shaper op-amps' low-threshold
-  tails.
 * At corners that cross the locked ones (`make crossed`, schematic) the
   comparator's window is 6.6 mV at fs_hot, its delay difference 2.88 to
   3.45 ns at the hot crossings, and the gain 9.33 mV/fC at ss with low

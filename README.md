@@ -176,6 +176,14 @@ build/signoff/arosh` from that run.
 | Largest undershoot after 100 fC, in percent of its peak | at most 1 | 0.167 | 0.08911 | 0.2027 | % | met on the schematic | schematic |
 | Threshold above the baseline over VDD 1.7 to 1.9 V, THR fixed against BASELINE | at most 1 | 0.1859 |  |  | mV | met on the schematic | schematic |
 
+Three rows were measured again after that run, once switches had been
+added in the op-amps' supply to cut the leakage of their low-threshold
+tails in power-down. `signoff sim signoff/arosh.toml power shaper_loop gain`
+at the three corners on the tree of commit 6e16452 gives a power-down
+current of 3.80 uA at ff_hot (at most 5, now met), an active power of
+8.59 mW at tt, shaper phase margins of 71.7, 60.6 and 69.2 degrees, and
+charge gains of 8.09, 7.21 and 8.77 mV/fC.
+
 The logic rows were measured after that run, by `signoff sim
 signoff/arosh.toml seq_bench seq_reset` on the tree of commit 7d4bbbd and
 `signoff sim signoff/arosh.toml flow` on the tree of commit 01d8fd7, with
