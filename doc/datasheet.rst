@@ -200,7 +200,7 @@ channel. The next table lists them in order with their outputs.
      - 0
      - cfg_shd
      - 1
-     - disc is low (to LOCKOUT); gate falls after 100 cycles of high disc
+     - disc is low (to LOCKOUT). gate falls after 100 cycles of high disc
    * - LOCKOUT
      - 0
      - 0
@@ -211,8 +211,9 @@ channel. The next table lists them in order with their outputs.
 A high pd forces SLEEP from any state, with or without a clock. A pulse
 already in flight while REARM ends is dropped rather than timed late.
 
-The configuration inputs are static and are listed below with the values
-used in every run of this datasheet.
+The configuration inputs are static and are listed below with their
+defaults, which the wakeup testbench uses. The shorter channel testbenches
+start at their operating point and use shorter FAST and SETTLE counts.
 
 .. list-table::
    :header-rows: 1

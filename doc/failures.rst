@@ -442,3 +442,17 @@ is 3.80 uA at ff_hot, the active power 8.59 mW at tt, the gain within
 0.05 % and the shaper's phase margin within 0.4 degrees of their earlier
 values (`signoff sim` of power, gain and shaper_loop at the three corners,
 schematic).
+
+1.43 Charge gain at the crossed corners
+---------------------------------------
+At slow transistors with low resistors and capacitors the gain was
+9.33 mV/fC against at most 9.2, while fast transistors with high passives
+gave 7.02 mV/fC (`make crossed`, schematic). The gain follows the capacitor
+corner through Cf, so the spread over all corners is fixed and only its
+centre can move, which sat at 8.10 mV/fC at tt instead of the 7.9 mV/fC
+that the plan set. Cf1 of the shaper's first stage is now 27.97 um square
+instead of 27.14 um. Over the three locked and eight crossed corners the
+gain runs from 6.87 mV/fC (ff_hot_rhigh) to 9.11 mV/fC (ss_cold_rlow), with
+7.91 mV/fC at tt (`signoff sim` of gain on the crossed-corner configuration
+that `make crossed` writes, schematic). At ss_cold the walk is 9.79 ns and
+double_pulse, rate, noise and shaper_loop hold (`signoff sim`, schematic).
