@@ -126,6 +126,12 @@ signoff: all gds
 # Records too long for CI
 # ----------------------------------------------------------------------------
 
+# The datasheet's characteristics, from the last `make signoff`
+.PHONY: characteristics
+characteristics:
+	$(PYTHON) -m arosh.results --rst signoff/arosh.toml $(BUILD)/signoff/arosh > $(BUILD)/characteristics.rst
+	mv $(BUILD)/characteristics.rst doc/characteristics.rst
+
 # Saturation margins of the signal path at every corner, written to doc/
 oppoint: all
 	$(PYTHON) -m arosh.oppoint --out doc/operating_points.rst

@@ -1,0 +1,3 @@
+gain: a deck with the channel
+xch vdd 0 arosh_channel
+.end
