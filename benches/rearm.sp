@@ -64,8 +64,10 @@ xt15 anode arosh_charge charge_fc=3  arrival_ns=11170
 xs16 anode arosh_charge charge_fc=20 arrival_ns=11400
 xt16 anode arosh_charge charge_fc=3  arrival_ns=11630
 
-* A last 20 fC pulse must still give a hit
-xlast anode arosh_charge charge_fc=20 arrival_ns=11850
+* A last 20 fC pulse must still give a hit. It comes 320 ns after the last
+* 3 fC pulse, because a hit from that pulse re-arms the channel about 230 ns
+* after it arrives at tt, and a pulse in flight at re-arming is dropped.
+xlast anode arosh_charge charge_fc=20 arrival_ns=11950
 
 xtb vdd pd thr baseline anode shd hit disc arosh_testbed vdd={vdd} fast_cycles=20 settle_cycles=20
 
@@ -119,7 +121,7 @@ while k <= $edges
   end
   let k = k + 1
 end
-meas tran last_hit max v(hit) from=11.85u to=12.15u
+meas tran last_hit max v(hit) from=11.95u to=12.25u
 let final_hits = last_hit gt 0.9
 echo "hit_edges = $edges"
 echo "hit_lag_ns = $&hit_lag"

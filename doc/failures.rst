@@ -456,3 +456,16 @@ gain runs from 6.87 mV/fC (ff_hot_rhigh) to 9.11 mV/fC (ss_cold_rlow), with
 7.91 mV/fC at tt (`signoff sim` of gain on the crossed-corner configuration
 that `make crossed` writes, schematic). At ss_cold the walk is 9.79 ns and
 double_pulse, rate, noise and shaper_loop hold (`signoff sim`, schematic).
+
+1.44 Recovery pulse at re-arming
+--------------------------------
+After the shaper's gain was centred (note 1.43), rearm gave no hit for its
+last 20 fC pulse at tt (`.ci/run` of commit b3bddf5, schematic). The last
+3 fC pulse of the sweep, 220 ns earlier, now gave a hit 0.4 ns later than
+before, one clock edge later through the synchroniser, so the channel
+re-armed while the last pulse was above the threshold and dropped it, as
+the sequencer is designed to do. The channel was not stuck, so the
+testbench was at fault: its last pulse sat on the re-arming edge. It now
+comes 320 ns after the last 3 fC pulse, and gives its hit at every corner,
+with the HIT lag at most 0.44 ns and the stuck comparator's HIT ended after
+1031 ns (`signoff sim` of rearm at the three corners, schematic).
