@@ -133,9 +133,9 @@ to 85 s a corner.
 3 Parameters
 ------------
 
-The parameters below were fitted by
-``signoff sim signoff/arosh.toml model --corner tt,ss_cold,ff_hot -j 2`` on
-the tree of commit 9ca822c. The flicker terms fit to zero at every corner,
+The parameters below were fitted by the model bench in ``signoff run
+signoff/arosh.toml``, in ``.ci/run`` on a clean clone of commit 5e0bce3.
+The flicker terms fit to zero at every corner,
 because the low-frequency excess of the input noise is taken by the
 parallel term.
 
@@ -209,33 +209,33 @@ parallel term.
      - 3.535
    * - Stage 1 gain G1
      -
-     - 2.751
-     - 2.776
-     - 2.730
+     - 2.576
+     - 2.598
+     - 2.557
    * - Stage 1 real pole tau1
      - ns
-     - 9.58
-     - 11.71
-     - 7.67
+     - 10.23
+     - 12.51
+     - 8.19
    * - Stage 1 op-amp pair
      - MHz
-     - 169
+     - 168
      - 135
-     - 197
+     - 196
    * - Stage 1 op-amp pair Q
      -
-     - 1.08
-     - 1.02
-     - 1.10
+     - 1.13
+     - 1.07
+     - 1.15
    * - Stage 2 gain G2
      -
-     - 4.879
+     - 4.880
      - 4.917
-     - 4.671
+     - 4.677
    * - Complex pair f0
      - MHz
-     - 16.72
-     - 13.43
+     - 16.71
+     - 13.42
      - 20.70
    * - Complex pair Q
      -
@@ -245,13 +245,13 @@ parallel term.
    * - Stage 2 lag
      - ns
      - 0.47
-     - 0.54
+     - 0.55
      - 0.48
    * - Servo f0
      - kHz
      - 170
      - 138
-     - 204
+     - 205
    * - Servo Q
      -
      - 0.35
@@ -260,33 +260,33 @@ parallel term.
    * - Servo zero
      - kHz
      - 515
-     - 500
+     - 499
      - 510
    * - Shaper swing d1
      - 1/V
-     - 0.0154
-     - 0.0067
-     - 0.0786
+     - 0.0161
+     - 0.0061
+     - 0.0839
    * - Shaper swing d2
      - 1/V^2
-     - -0.0110
-     - -0.0068
-     - -0.0538
+     - -0.0116
+     - -0.0060
+     - -0.0572
    * - Series white en
      - nV/sqrt(Hz)
      - 0.650
      - 0.599
-     - 0.747
+     - 0.748
    * - Parallel in
      - pA/sqrt(Hz)
      - 0.594
      - 0.541
-     - 0.626
+     - 0.624
    * - Amplifier input capacitance Ca
      - pF
-     - 6.48
-     - 6.67
-     - 6.40
+     - 6.46
+     - 6.64
+     - 6.39
    * - Upper trip above THR
      - mV
      - 18.85
@@ -321,13 +321,13 @@ parallel term.
 4 Model against transistors
 ---------------------------
 
-The model's figures are compared below with transistor figures. The
-transistor gain, peaking time and nonlinearity come from the chain run of
-the same bench (5 to 100 fC, 700 ns apart), and its ENC is the chain's
-integrated .noise over the 5 fC peak of that run. The walk and offset on
-transistors are those of the walk and disc_offset benches in .ci/run of
-commit 12e704a (discriminator extracted; the offset there also holds the
-shaper's baseline spread, 50 samples at tt), and were not run again here.
+The model's figures are compared below with transistor figures from the
+same run of ``.ci/run``. The transistor gain, peaking time and nonlinearity
+come from the chain run of the model bench (5 to 100 fC, 700 ns apart),
+and its ENC is the chain's integrated .noise over the 5 fC peak of that
+run. The walk and offset on transistors are those of the walk and
+disc_offset benches (discriminator extracted; the offset there also holds
+the shaper's baseline spread, 50 samples at tt).
 
 .. list-table::
    :header-rows: 1
@@ -339,67 +339,67 @@ shaper's baseline spread, 50 samples at tt), and were not run again here.
      - ff_hot
    * - Charge gain (mV/fC)
      - model
-     - 8.213
-     - 7.342
-     - 8.757
+     - 8.028
+     - 7.173
+     - 8.591
    * -
      - transistors, chain run
-     - 8.120
-     - 7.229
-     - 8.794
+     - 7.936
+     - 7.064
+     - 8.602
    * - Gain error, worst of 5 to 100 fC (%)
      - model against transistors
      - 1.46
-     - 1.68
-     - 0.85
+     - 1.66
+     - 0.66
    * - Peaking time (ns)
      - model
-     - 23.8
-     - 28.9
-     - 20.4
+     - 24.2
+     - 29.4
+     - 20.7
    * -
      - transistors, chain run
-     - 24.0
-     - 29.2
-     - 20.6
+     - 24.4
+     - 29.7
+     - 20.9
    * - Nonlinearity, 0 to 100 fC (%)
      - model
      - 0.10
-     - 0.09
-     - 0.43
+     - 0.08
+     - 0.46
    * -
      - transistors, chain run, five charges
-     - 0.08
-     - 0.14
-     - 0.17
+     - 0.07
+     - 0.13
+     - 0.18
    * - ENC at 30 pF (e- rms)
      - model, estimate from .noise
-     - 1149
-     - 1007
-     - 1369
+     - 1143
+     - 1004
+     - 1359
    * -
      - chain .noise, schematic
-     - 1135
-     - 986
-     - 1356
+     - 1133
+     - 985
+     - 1351
    * - Time walk, 5 to 100 fC (ns)
      - model
-     - 7.03
-     - 8.84
-     - 6.43
+     - 7.24
+     - 9.10
+     - 6.60
    * -
-     - walk bench, commit 12e704a
-     - 7.62
-     - 9.58
-     - 6.76
+     - walk bench
+     - 7.78
+     - 9.79
+     - 6.89
    * - Threshold offset sigma (mV)
      - model, comparator alone
      - 3.40
      - 3.33
      - 3.49
    * -
-     - disc_offset bench, commit 12e704a
-     - 3.61
+     - disc_offset bench, 50 samples
+     - 3.73
      -
      -
 
