@@ -13,6 +13,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+from arosh.walk import rising_crossing  # noqa: E402
 from arosh.wrdata import MeasurementError, read_table  # noqa: E402
 
 CHARGES_FC = [1, 5, 10, 20, 50, 100]
@@ -38,12 +39,12 @@ def printed(folder, name):
     raise MeasurementError(f"{folder}: {name} not printed")
 
 
-def first_crossing(time, signal, level):
-    above = np.nonzero(signal >= level)[0]
-    if above.size == 0 or above[0] == 0:
-        raise MeasurementError(f"no rising crossing of {level}")
-    k = above[0]
-    return time[k - 1] + (level - signal[k - 1]) * (time[k] - time[k - 1]) / (signal[k] - signal[k - 1])
+def logic_traces(axes, time, traces):
+    """Logic signals stacked from the top, each scaled to its supply of 1.8 V."""
+    for offset, (label, values) in enumerate(traces):
+        axes.plot(time, values / 1.8 + 1.3 * (len(traces) - 1 - offset), label=label)
+    axes.set(yticks=[])
+    axes.legend(fontsize=8, loc="right")
 
 
 def save(figure, path):
@@ -153,7 +154,7 @@ def plot_gain(folder, out):
 
 def plot_walk(waves, walk_folder, out):
     charges = np.array(CHARGES_FC[1:])
-    crossing = np.array([first_crossing(*waves[q], THRESHOLD_MV) for q in charges])
+    crossing = np.array([rising_crossing(*waves[q], THRESHOLD_MV, -np.inf, np.inf) for q in charges])
     hits = [printed(walk_folder, f"hit_{q}fc_ns") for q in (5, 100)]
     edges = [printed(walk_folder, f"sho_cross_{q}fc_ns") for q in (5, 100)]
     walk = printed(walk_folder, "walk_ns")
@@ -179,10 +180,7 @@ def plot_wakeup(folder, out):
 
     figure, (logic, baseline) = plt.subplots(2, 1, sharex=True, figsize=(SIZE[0], SIZE[1] * 1.4),
                                              gridspec_kw={"height_ratios": [1, 2]})
-    for offset, name in enumerate(["pd", "fast_csa", "gate"]):
-        logic.plot(time, table[f"v({name})"] / 1.8 + 1.3 * (2 - offset), label=name.upper())
-    logic.set(yticks=[])
-    logic.legend(fontsize=8, loc="right")
+    logic_traces(logic, time, [(name.upper(), table[f"v({name})"]) for name in ["pd", "fast_csa", "gate"]])
     for name, label in [("xlow.sho", "IN from 0 V"), ("xhigh.sho", "IN from VDD")]:
         baseline.plot(time, (table[f"v({name})"] - reference) * 1e3, label=label)
     baseline.axhspan(-3, 3, color="grey", alpha=0.2, label="3 mV")
@@ -203,11 +201,9 @@ def plot_hit(folder, out):
     analog.plot(time[window], (sho[window] - sho[window][0]) * 1e3)
     analog.set(ylabel="SHO (mV)")
     analog.grid(alpha=0.3)
-    for offset, name in enumerate(["disc", "xtb.shift", "xtb.gate", "hit"]):
-        label = name.split(".")[-1].upper()
-        logic.plot(time[window], table[f"v({name})"][window] / 1.8 + 1.3 * (3 - offset), label=label)
-    logic.set(yticks=[], xlabel="time (ns)")
-    logic.legend(fontsize=8, loc="right")
+    logic_traces(logic, time[window], [(name.split(".")[-1].upper(), table[f"v({name})"][window])
+                                       for name in ["disc", "xtb.shift", "xtb.gate", "hit"]])
+    logic.set(xlabel="time (ns)")
     save(figure, out)
 
 
