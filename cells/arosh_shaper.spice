@@ -186,8 +186,12 @@ XMvfp  vd    fastb vr1  VDD  sky130_fd_pr__pfet_01v8  w=1    l=0.15 as=0.29  ad=
 
 * stage 1, active CR-RC, real pole
 XCin   IN    PZ    sky130_fd_pr__cap_mim_m3_1 w=44.51 l=44.51   $ 4 pF, the CR, a low Rf1 for low noise
-XCf1   PZ    F1    sky130_fd_pr__cap_mim_m3_1 w=27.97 l=27.97   $ 1.6 pF, gain Cin/Cf1, the one trim for the shaper gain, centres the charge gain at 7.9 mV/fC
+XCf1   PZ    F1    sky130_fd_pr__cap_mim_m3_1 w=28.56 l=28.56   $ 1.65 pF, gain Cin/Cf1, the one trim for the shaper gain, centres the charge gain at 7.9 mV/fC
 XRf1   PZ    F1    VSS  sky130_fd_pr__res_high_po w=2 l=39.8    $ 5.6 kOhm, with Cf1 the real pole
+* Above about 100 MHz the CSA's output impedance no longer holds Cin's far
+* end, and with Cin alone at PZ op-amp 1's loop would cross near 400 MHz
+* with 34 degrees. XCp sets the feedback factor whatever drives Cin.
+XCp    PZ    VSS   sky130_fd_pr__cap_mim_m3_1 w=50 l=50   $ 5 pF, loop crossover under 120 MHz
 Cwire_n1 PZ  VSS   10f   $ estimated wire load
 XCb1   ib1   VDD   sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47   $ 2 pF, filters the op-amp bias gate
 XOp1   VDD   VSS   PD   ib1  vr1  PZ  A1  arosh_opamp

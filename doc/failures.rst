@@ -450,8 +450,8 @@ At slow transistors with low resistors and capacitors the gain was
 gave 7.02 mV/fC (`make crossed`, schematic). The gain follows the capacitor
 corner through Cf, so the spread over all corners is fixed and only its
 centre can move, which sat at 8.10 mV/fC at tt instead of the 7.9 mV/fC
-that the plan set. Cf1 of the shaper's first stage is now 27.97 um square
-instead of 27.14 um. Over the three locked and eight crossed corners the
+that the plan set. Cf1 of the shaper's first stage went from 27.14 um
+square to 27.97 um. Over the three locked and eight crossed corners the
 gain runs from 6.87 mV/fC (ff_hot_rhigh) to 9.11 mV/fC (ss_cold_rlow), with
 7.91 mV/fC at tt (`signoff sim` of gain on the crossed-corner configuration
 that `make crossed` writes, schematic). At ss_cold the walk is 9.79 ns and
@@ -469,3 +469,16 @@ testbench was at fault: its last pulse sat on the re-arming edge. It now
 comes 320 ns after the last 3 fC pulse, and gives its hit at every corner,
 with the HIT lag at most 0.44 ns and the stuck comparator's HIT ended after
 1031 ns (`signoff sim` of rearm at the three corners, schematic).
+
+1.45 Shaper op-amp 1 in the channel
+-----------------------------------
+With the CSA driving the shaper, op-amp 1's loop had 33.6, 41.7 and
+34.8 degrees of phase margin at tt, ss_cold and ff_hot, crossing at 325 to
+451 MHz (shaper_loop in the armed channel, extracted discriminator). Above
+about 100 MHz the CSA's output impedance no longer holds Cin's far end, so
+the feedback factor at PZ rose towards Cf1 over the op-amp's own input
+capacitance. A 5 pF capacitor from PZ to VSS now sets that factor, and Cf1
+went from 27.97 to 28.56 um square to keep the charge gain at 7.9 mV/fC.
+Op-amp 1 has 79 to 83 degrees at 60 to 115 MHz, and the ENC at ff_hot rose
+from 1374 to 1408 e- (`signoff sim` of shaper_loop, gain and noise,
+discriminator extracted).
