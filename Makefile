@@ -114,12 +114,13 @@ test: pytest signoff
 pytest: $(VENV)/.installed
 	$(PYTHON) -m pytest -q tests
 
-# Both configurations run, so that a failure in the first still shows the
-# drawn discriminator's checks
+# Every configuration runs, so that a failure in the first still shows the
+# others' checks
 signoff: all gds
 	status=0; \
 	signoff run signoff/arosh.toml || status=1; \
 	signoff run signoff/arosh_disc.toml || status=1; \
+	signoff run signoff/arosh_crossed.toml || status=1; \
 	exit $$status
 
 # ----------------------------------------------------------------------------

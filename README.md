@@ -86,8 +86,10 @@ make test
 ```
 
 `make test` runs pytest on the measurement code, draws the discriminator,
-and then runs `signoff run` on signoff/arosh.toml and on
-signoff/arosh_disc.toml. `.ci/run` calls it on every landing.
+and then runs `signoff run` on signoff/arosh.toml, on
+signoff/arosh_disc.toml and on signoff/arosh_crossed.toml, which holds the
+wake-up rows at fast transistors, 1.9 V and -40 C. `.ci/run` calls it on
+every landing.
 
 ## 3 Sign-off
 
@@ -237,5 +239,5 @@ The directories are listed below.
 | flow/ | Yosys synthesis script for the ngspice netlist, and the stock OpenROAD flow's script, configuration and constraints |
 | tests/ | pytest, own inputs in tests/cases/, planted faults in tests/faults/ |
 | layout/ | The discriminator's drawing script and its picture |
-| signoff/ | arosh.toml, arosh_disc.toml, the locked limits, pending |
+| signoff/ | arosh.toml, arosh_disc.toml, arosh_crossed.toml, the locked limits, pending |
 | doc/ | datasheet and its curves, channel model and its records, sequencer records, design review record, design failures, attempts at missed rows |
