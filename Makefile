@@ -9,6 +9,7 @@ KIT_HD    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 BUILD     := build
 VENV      := $(BUILD)/venv
 PYTHON    := $(CURDIR)/$(VENV)/bin/python
+JOBS      ?= 4
 
 # signoff's post scripts call python3, which must be the project's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -139,7 +140,13 @@ oppoint: all
 
 # Each block's shortest bench at the crossed corners, written to doc/
 crossed: all gds
-	$(PYTHON) -m arosh.crossed --out doc/crossed_corners.rst
+	$(PYTHON) -m arosh.crossed --record blocks
+
+# The wake-up at every crossing of the supply's and temperature's ends with
+# tt, ss and ff, written to doc/
+.PHONY: wakeup_corners
+wakeup_corners: all gds
+	$(PYTHON) -m arosh.crossed --record wakeup --jobs $(JOBS)
 
 # The model's threshold scans, pile-up and ENC against the detector, from
 # its block runs at tt, written to doc/. A failed run is written down too.

@@ -1,18 +1,22 @@
 # ============================================================================
-# crossed.py  Each block's shortest bench at the crossed corners
+# crossed.py  Benches at corners crossing the locked ones
 # ============================================================================
 
-"""Runs the short benches of every block once at corners that cross the
-locked ones within the specification's ranges (1.7 to 1.9 V, -40 to 105 C,
-the kit's process corners and its resistor and capacitor corners), and
-writes the row verdicts that `signoff sim` prints to a table in doc/.
+"""Runs benches once at corners that cross the locked ones within the
+specification's ranges (1.7 to 1.9 V, -40 to 105 C, the kit's process
+corners and its resistor and capacitor corners), and writes the row
+verdicts that `signoff sim` prints to a table in doc/.
 
-The locked corners are tt, ss_cold and ff_hot. The crossings are: slow and
-cold at the high supply, slow and hot, fast and cold, fast and hot at the
-low supply, the passives turned against the transistors at the slow-cold
-and fast-hot ends, and the two skewed process corners. The record is too
-long for CI and is a make target; a run that fails, or a row that prints
-no verdict, fails the target.
+The locked corners are tt, ss_cold and ff_hot. The blocks record runs each
+block's shortest bench at slow and cold at the high supply, slow and hot,
+fast and cold, fast and hot at the low supply, the passives turned against
+the transistors at the slow-cold and fast-hot ends, and the two skewed
+process corners. The wake-up record runs the wake-up bench at every
+crossing of the supply's and the temperature's ends with typical, slow and
+fast transistors, the passives paired as the locked corners pair them.
+Both records are too long for CI and are make targets. A corner whose run
+prints no row verdict fails the target; a missed row or a failed run is
+written down in the record.
 """
 
 import argparse
@@ -23,7 +27,8 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-# name, process, vdd, temp, res, cap, what the crossing tests
+# name, process, vdd, temp, res, cap, what the crossing tests; typical
+# passives are None
 CORNERS = [
     ("ss_cold_hv", "ss", 1.9, -40, "high", "high", "slow and cold at the high supply"),
     ("ss_hot", "ss", 1.7, 105, "high", "high", "slow and hot"),
@@ -33,6 +38,22 @@ CORNERS = [
     ("ff_hot_rhigh", "ff", 1.9, 105, "high", "high", "fast transistors, high passives"),
     ("sf_cold", "sf", 1.7, -40, "high", "high", "slow NMOS, fast PMOS, cold"),
     ("fs_hot", "fs", 1.9, 105, "low", "low", "fast NMOS, slow PMOS, hot"),
+]
+
+# ss_cold and ff_hot are locked corners of the project's configuration
+WAKEUP_CORNERS = [
+    ("tt_cold_lv", "tt", 1.7, -40, None, None, "typical, cold, low supply"),
+    ("tt_cold_hv", "tt", 1.9, -40, None, None, "typical, cold, high supply"),
+    ("tt_hot_lv", "tt", 1.7, 105, None, None, "typical, hot, low supply"),
+    ("tt_hot_hv", "tt", 1.9, 105, None, None, "typical, hot, high supply"),
+    ("ss_cold", "ss", 1.7, -40, "high", "high", "slow, cold, low supply"),
+    ("ss_cold_hv", "ss", 1.9, -40, "high", "high", "slow, cold, high supply"),
+    ("ss_hot", "ss", 1.7, 105, "high", "high", "slow, hot, low supply"),
+    ("ss_hot_hv", "ss", 1.9, 105, "high", "high", "slow, hot, high supply"),
+    ("ff_cold_lv", "ff", 1.7, -40, "low", "low", "fast, cold, low supply"),
+    ("ff_cold", "ff", 1.9, -40, "low", "low", "fast, cold, high supply"),
+    ("ff_hot_lv", "ff", 1.7, 105, "low", "low", "fast, hot, low supply"),
+    ("ff_hot", "ff", 1.9, 105, "low", "low", "fast, hot, high supply"),
 ]
 
 # The shortest bench of each block, with the rows it feeds
@@ -45,17 +66,49 @@ BENCHES = {
     "channel": "whole channel with the sequencer",
 }
 
+RECORDS = {
+    "blocks": {
+        "title": "Crossed corners",
+        "what": "Each block's shortest bench",
+        "corners": CORNERS,
+        "benches": BENCHES,
+        "left_out": "The wake-up, power, rate and mismatch runs are not part of this record.",
+        "out": "doc/crossed_corners.rst",
+        "target": "make crossed",
+    },
+    "wakeup": {
+        "title": "Wake-up at the crossed corners",
+        "what": "The wake-up bench",
+        "corners": WAKEUP_CORNERS,
+        "benches": {"wakeup": "whole channel from power-down, IN from 0 V with 20 nA and from VDD"},
+        "left_out": "The other benches are not part of this record.",
+        "out": "doc/wakeup_corners.rst",
+        "target": "make wakeup_corners",
+    },
+}
+
 ROW = re.compile(r"^row (\S+), (met|missed|not measured)\b(.*)$")
 
 
-def config_text(base):
+def corner_names(config):
+    """Corners that a configuration and the files it includes define."""
+    text = tomllib.loads(Path(config).read_text())
+    names = [c["name"] for c in text.get("corner", [])]
+    if "include" in text:
+        names += corner_names(text["include"])
+    return names
+
+
+def config_text(base, corners, defined=()):
     """The crossed corners, added to the project's configuration."""
     lines = [
         "# Generated by arosh/crossed.py: the crossed corners, added to the",
-        "# project's configuration for `make crossed`",
+        "# project's configuration for its records",
         f'include = "{base}"',
     ]
-    for name, process, vdd, temp, res, cap, _ in CORNERS:
+    for name, process, vdd, temp, res, cap, _ in corners:
+        if name in defined:
+            continue
         lines += [
             "",
             "[[corner]]",
@@ -63,15 +116,15 @@ def config_text(base):
             f'process = "{process}"',
             f"vdd     = {vdd}",
             f"temp    = {temp}",
-            f'res     = "{res}"',
-            f'cap     = "{cap}"',
         ]
+        if res:
+            lines += [f'res     = "{res}"', f'cap     = "{cap}"']
     return "\n".join(lines) + "\n"
 
 
-def run_corner(config, corner, out):
+def run_corner(config, benches, corner, out):
     """One `signoff sim` of every bench at one corner, on one core."""
-    cmd = ["signoff", "sim", str(config), *BENCHES, "--corner", corner,
+    cmd = ["signoff", "sim", str(config), *benches, "--corner", corner,
            "-j", "1", "--out", str(out / corner)]
     proc = subprocess.run(cmd, capture_output=True, text=True)
     return proc.returncode, proc.stdout + proc.stderr
@@ -103,19 +156,20 @@ def netlists(config):
     return "on the schematic, with " + ", ".join(drawn) + " from its extracted layout"
 
 
-def table(results, tree, netlist):
+def table(record, results, tree, netlist):
     """The record as reStructuredText."""
+    benches = record["benches"]
     out = [
-        ".. Generated by arosh/crossed.py (make crossed); do not edit by hand.",
+        f".. Generated by arosh/crossed.py ({record['target']}); do not edit by hand.",
         "",
-        "Crossed corners",
-        "===============",
+        record["title"],
+        "=" * len(record["title"]),
         "",
-        "Each block's shortest bench, run once outside CI with `signoff sim` at",
+        f"{record['what']}, run once outside CI with `signoff sim` at",
         "corners that cross the locked ones within the specification's ranges,",
         f"{netlist}, on the tree of commit {tree}. The benches are "
-        + ", ".join(f"{b} ({what})" for b, what in BENCHES.items()) + ".",
-        "The wake-up, power, rate and mismatch runs are not part of this record.",
+        + ", ".join(f"{b} ({what})" for b, what in benches.items()) + ".",
+        record["left_out"],
         "",
         "The corners below are as run.",
         "",
@@ -129,11 +183,12 @@ def table(results, tree, netlist):
         "     - Resistors, capacitors",
         "     - Crossing",
     ]
-    for name, process, vdd, temp, res, cap, what in CORNERS:
+    for name, process, vdd, temp, res, cap, what in record["corners"]:
+        passives = f"{res}, {cap}" if res else "typical"
         out += [f"   * - {name}", f"     - {process}", f"     - {vdd}",
-                f"     - {temp}", f"     - {res}, {cap}", f"     - {what}"]
+                f"     - {temp}", f"     - {passives}", f"     - {what}"]
     out += ["", "Every row verdict printed at each corner follows.", ""]
-    for name, *_ in CORNERS:
+    for name, *_ in record["corners"]:
         code, rows = results[name]
         missed = [r for r in rows if r[1] != "met"]
         out += [name, "-" * len(name), ""]
@@ -150,20 +205,23 @@ def table(results, tree, netlist):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--record", choices=sorted(RECORDS), default="blocks")
     parser.add_argument("--config", default="signoff/arosh.toml")
-    parser.add_argument("--build", default="build/crossed")
-    parser.add_argument("--out", default="doc/crossed_corners.rst")
+    parser.add_argument("--build", default=None)
+    parser.add_argument("--out", default=None)
     parser.add_argument("--jobs", type=int, default=4)
     args = parser.parse_args(argv)
+    record = RECORDS[args.record]
 
-    build = Path(args.build)
+    build = Path(args.build or f"build/crossed/{args.record}")
     build.mkdir(parents=True, exist_ok=True)
-    config = build / "arosh_crossed.toml"
-    config.write_text(config_text(args.config))
+    config = build / f"crossed_{args.record}.toml"
+    config.write_text(config_text(args.config, record["corners"], corner_names(args.config)))
 
-    names = [c[0] for c in CORNERS]
+    names = [c[0] for c in record["corners"]]
+    benches = list(record["benches"])
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        runs = dict(zip(names, pool.map(lambda n: run_corner(config, n, build), names)))
+        runs = dict(zip(names, pool.map(lambda n: run_corner(config, benches, n, build), names)))
 
     results, failed = {}, False
     for name in names:
@@ -176,7 +234,8 @@ def main(argv=None):
             failed = True
         for row, verdict, rest in rows:
             print(f"{name:14s} {row:28s} {verdict:12s} {rest}")
-    Path(args.out).write_text(table(results, commit(), netlists(args.config)))
+    Path(args.out or record["out"]).write_text(
+        table(record, results, commit(), netlists(args.config)))
     return 1 if failed else 0
 
 

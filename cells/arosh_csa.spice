@@ -123,6 +123,17 @@ XMKN2    KN    VNB   VSS   VSS  sky130_fd_pr__nfet_01v8     w=1   l=14        as
 XMKR     VKP   VKP   VDD   VDD  sky130_fd_pr__pfet_01v8     w=1   l=10        as=0.29  ad=0.29  ps=2.58  pd=2.58   $ unit of every tail
 XCKP     VKP   VDD   sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                            $ 0.2 pF, holds the tails against the pair sources
 
+* Alone, the 120 nA reference takes about 3 us to bring VKP down from VDD
+* after power-down, and a reset still short of its current when FAST opens
+* lets CSO drift by tens of mV into the shaper's hand-over. While FAST is
+* high a replica at ten times the current and the same density holds VKP.
+XMKRR    VKPR  VKPR  VDD   VDD  sky130_fd_pr__pfet_01v8     w=1   l=10  m=10  as=0.29  ad=0.29  ps=2.58  pd=2.58    $ 10 x XMKR
+XMKNR1   VKPR  VNB   KNR   VSS  sky130_fd_pr__nfet_01v8     w=1   l=14  m=10  as=0.29  ad=0.29  ps=2.58  pd=2.58    $ 10 x XMKN1, 1.2 uA
+XMKNR2   KNR   VNB   KNS   VSS  sky130_fd_pr__nfet_01v8     w=1   l=14  m=10  as=0.29  ad=0.29  ps=2.58  pd=2.58    $ 10 x XMKN2
+XMKNRS   KNS   FAST  VSS   VSS  sky130_fd_pr__nfet_01v8     w=2   l=0.15      as=0.58  ad=0.58  ps=4.58  pd=4.58    $ replica current only while FAST, drops 2 mV
+XMKRS_N  VKP   FAST  VKPR  VSS  sky130_fd_pr__nfet_01v8     w=1   l=0.15      as=0.29  ad=0.29  ps=2.58  pd=2.58    $ transmission gate, min size for little charge on VKP
+XMKRS_P  VKP   FASTB VKPR  VDD  sky130_fd_pr__pfet_01v8     w=1   l=0.15      as=0.29  ad=0.29  ps=2.58  pd=2.58    $ as XMKRS_N
+
 * The pair compares FB with IN and its tail limits the current. Both pair
 * drains sit on NMOS diodes, so that a short pair with a high output
 * conductance adds no offset. The IN side is mirrored twice and sources

@@ -93,7 +93,7 @@ Xslown VSS   VSS   sbn   sout arosh_servo_stack_n
 
 * fast output, one unit against the loads' four
 XMfq   fout  spm   vddl VDD  sky130_fd_pr__pfet_01v8_lvt w=1.5 l=10 as=0.435 ad=0.435 ps=3.58 pd=3.58   $ quarter of XMsp
-XMfe   fout  sbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=1.53 l=10 as=0.444 ad=0.444 ps=3.64 pd=3.64   $ 2 % over a quarter, centres the fast balance on the stack's
+XMfe   fout  sbn   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=1.52 l=10 as=0.441 ad=0.441 ps=3.62 pd=3.62   $ 1.3 % over a quarter, centres the hand-over error between -40 and 105 C
 
 * Power-down. The PMOS load gate is parked at VSS, where its diode conducts
 * hard at wake-up and returns it within 0.2 us. Parked at VDD, the 0.5 uA of

@@ -482,3 +482,22 @@ went from 27.97 to 28.56 um square to keep the charge gain at 7.9 mV/fC.
 Op-amp 1 has 79 to 83 degrees at 60 to 115 MHz, and the ENC at ff_hot rose
 from 1374 to 1408 e- (`signoff sim` of shaper_loop, gain and noise,
 discriminator extracted).
+
+1.46 Wake-up baseline at fast, cold and high supply
+---------------------------------------------------
+At ff, 1.9 V and -40 C with low passives SHO was 3.64 mV (IN from 0 V with
+20 nA of leakage) and 4.07 mV (IN from VDD) off the reference channel at
+GATE (wakeup on signoff/arosh_crossed.toml, discriminator extracted). The
+reset's tail reference VKP, 120 nA into about 0.8 pF of gates, was still
+88 mV off when the CSA's switch opened and 13 mV off when the hand-over
+ended, so the reset carried a few percent of its current and CSO rose by
+44 mV and fell back during the hand-over. The servo's fast path cancelled
+the first stage's share of that slope, which left SHO 3.5 mV high once CSO
+had settled. While FAST_CSA is high a replica of the reference at ten times
+its current now holds VKP. With VKP settled the servo's fast and slow
+outputs balanced 2.6 mV apart at ff_hot, so XMfe went from 1.53 to 1.52 um
+to centre the hand-over between -40 and 105 C. The baseline error at GATE
+is then 0.45, 0.95, 1.66 and 1.04 mV at tt, ss_cold, ff_hot and ff, 1.9 V,
+-40 C, the wake-up 4.06 us (`signoff sim` of wakeup, discriminator
+extracted).
+

@@ -105,7 +105,9 @@ corner to doc/operating_points.rst, and `make crossed` runs each block's
 shortest bench at eight corners that cross the locked ones (slow and cold at
 the high supply, fast and hot at the low supply, passives against
 transistors, skewed process) and writes the verdicts to
-doc/crossed_corners.rst. `make model_records` runs the model bench at tt and
+doc/crossed_corners.rst. `make wakeup_corners` runs the wake-up bench at
+the twelve crossings of 1.7 and 1.9 V and -40 and 105 C with tt, ss and ff
+transistors and writes doc/wakeup_corners.rst. `make model_records` runs the model bench at tt and
 writes the model's threshold scans, pile-up at rate and ENC against the
 detector capacitance to doc/model_records.rst. `make plots` runs the gain, walk, wakeup and rate
 testbenches at tt and draws the datasheet's curves into doc/ with
