@@ -213,6 +213,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
     record = RECORDS[args.record]
 
+    # The tree is named before the runs, whose hours may see other records
+    # written into doc/
+    tree = commit()
     build = Path(args.build or f"build/crossed/{args.record}")
     build.mkdir(parents=True, exist_ok=True)
     config = build / f"crossed_{args.record}.toml"
@@ -235,7 +238,7 @@ def main(argv=None):
         for row, verdict, rest in rows:
             print(f"{name:14s} {row:28s} {verdict:12s} {rest}")
     Path(args.out or record["out"]).write_text(
-        table(record, results, commit(), netlists(args.config)))
+        table(record, results, tree, netlists(args.config)))
     return 1 if failed else 0
 
 
