@@ -254,7 +254,7 @@ after cfg_fast cycles. The servo's fast path stays on for half as long
 again to absorb the step of the reset taking over the detector's leakage.
 GATE rises after cfg_settle more cycles and REARM. The next table gives the
 events at tt with the default configuration, from the wakeup testbench
-(`make plots` on the tree of commit b3bddf5, sequencer as RTL,
+(`make plots` on the tree of commit 5c2d408, sequencer as RTL,
 discriminator extracted, other blocks schematic).
 
 .. list-table::
@@ -279,8 +279,10 @@ discriminator extracted, other blocks schematic).
 
 Figure 2 shows the wake-up at tt with IN starting at 0 V and at VDD. PD
 falls at 0.5 us. SHO is shown against a reference channel in the same run
-that never powers down. At GATE it is within 0.50 mV (from 0 V) and
-2.49 mV (from VDD) of the reference.
+that never powers down. At GATE it is within 0.43 mV (from 0 V) and
+0.45 mV (from VDD) of the reference. Over the twelve crossings of 1.7 and
+1.9 V and -40 and 105 C with tt, ss and ff transistors the error at GATE
+stays within 1.71 mV (`make wakeup_corners`, doc/wakeup_corners.rst).
 
 .. figure:: wakeup.png
 
@@ -431,7 +433,7 @@ comparator's threshold mismatch alone, from the kit's coefficients.
 =============================
 
 The curves below come from `signoff sim signoff/arosh.toml gain walk
-wakeup rate --corner tt` (`make plots`) on the tree of commit b3bddf5,
+wakeup rate --corner tt` (`make plots`) on the tree of commit 5c2d408,
 whose circuits and testbenches are those of this release, with the
 discriminator extracted
 and every other block from its schematic, and are drawn by arosh/plots.py.
@@ -532,9 +534,10 @@ signoff/pending with its reason.
   each, sets it. Three layout and sizing attempts gave 4.33 to 4.89 ns. The
   channel's walk, which includes this delay, is 9.79 ns at ss_cold against
   12 ns.
-* At corners that cross the locked ones (`make crossed`, schematic) the
-  comparator's window is 6.6 mV at fs_hot and its delay difference 2.88 to
-  3.45 ns at the hot crossings.
+* At corners that cross the locked ones (`make crossed`, discriminator
+  extracted) the comparator's window is 5.2 mV at fs_hot and 23.0 mV at
+  sf_cold, and its delay difference 3.40 to 6.41 ns at the eight
+  crossings.
 * The drawn discriminator's own sign-off stays open because its testbench
   needs arosh_bias, which is not drawn. The bias generator, CSA, shaper and
   HIT gates are simulated from their schematics with estimated wire loads.
