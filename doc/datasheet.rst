@@ -60,8 +60,16 @@ The analog top, arosh_channel, has the ports below in subcircuit order.
      - Detector anode, 30 pF, negative charge
    * - THR
      - in
-     - BASELINE + threshold
-     - Threshold voltage, referred to BASELINE
+     - under BASELINE
+     - Threshold voltage, referred to BASELINE. The threshold is the armed
+       upper trip point above the shaper's baseline, and that trip point
+       lies about half the comparator's window above THR (18.6 mV at tt),
+       so for the specified 12 mV threshold at tt THR sits 9.0 mV under
+       BASELINE, SHO resting 2.4 mV under BASELINE (double_pulse by
+       `signoff sim` at tt on the tree of commit 30a13e7, discriminator
+       extracted, other blocks schematic). Trip point and servo offset
+       differ from die to die, so on the chip THR is found by a threshold
+       scan
    * - BASELINE
      - out
      - 0.195 VDD, up to about 10 pF
@@ -70,8 +78,10 @@ The analog top, arosh_channel, has the ports below in subcircuit order.
    * - TRIM0 to TRIM4
      - in
      - logic
-     - Threshold trim, sign and magnitude, TRIM4 the sign, about 1 mV a
-       step at tt
+     - Threshold trim, sign and magnitude, TRIM4 the sign, about 1.2 mV a
+       step at tt (+18.0 and -18.1 mV at full scale; disc_window by
+       `signoff sim` at tt on the tree of commit 30a13e7, schematic bias,
+       extracted discriminator)
    * - FAST_CSA
      - in
      - logic

@@ -50,9 +50,9 @@ The analog top `arosh_channel` has the ports below, in subcircuit order.
 | VDD, VSS | supply | 1.7 to 1.9 V | Supply and ground |
 | PD | in | logic | Power-down, high active; also to the sequencer's pd |
 | IN | in | about VDD - 0.8 V | Detector anode, 30 pF; negative charge |
-| THR | in | BASELINE + threshold | Comparator threshold, set by a DAC referred to BASELINE; 12 mV above the armed trip point is the specified threshold |
+| THR | in | under BASELINE | Comparator threshold, set by a DAC referred to BASELINE. The threshold is the armed upper trip point above the shaper's baseline, and that trip point lies about half the comparator's window above THR (18.6 mV at tt), so for the specified 12 mV threshold at tt THR sits 9.0 mV under BASELINE, SHO resting 2.4 mV under BASELINE (double_pulse by `signoff sim` at tt on the tree of commit 30a13e7, discriminator extracted, other blocks schematic). Trip point and servo offset differ from die to die, so on the chip THR is found by a threshold scan |
 | BASELINE | out | 0.195 VDD, buffered, up to about 10 pF | Baseline reference, equal to the shaper's rest level within the servo's offset |
-| TRIM0 to TRIM4 | in | logic | Threshold trim, sign and magnitude, TRIM4 the sign, about 1 mV a step at tt |
+| TRIM0 to TRIM4 | in | logic | Threshold trim, sign and magnitude, TRIM4 the sign, about 1.2 mV a step at tt (+18.0 and -18.1 mV at full scale; disc_window by `signoff sim` at tt on the tree of commit 30a13e7, schematic bias, extracted discriminator) |
 | FAST_CSA | in | logic, from fast_csa | Closes the CSA's switch and presets the servo after power-down |
 | FAST_SHAPER | in | logic, from fast_shaper | The servo's fast output, and the bypass of the reference filter |
 | SHIFT | in | logic, from shift | Moves the comparator window from 3:3 to 4:2 |
