@@ -101,7 +101,7 @@ flow_png:
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-channel: all
+channel: all gds
 	signoff sim signoff/arosh.toml channel --corner tt
 
 # Both sequencer logic benches in Icarus, outside signoff, into build/logic
