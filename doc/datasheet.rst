@@ -542,8 +542,9 @@ signoff/pending with its reason.
   4.33 ns at ss_cold on the extracted discriminator against 2.5 ns (2.43 ns
   on the schematic). The wiring of the two regenerating nodes, about 45 fF
   each, sets it. Three layout and sizing attempts gave 4.33 to 4.89 ns. The
-  channel's walk, which includes this delay, is 9.79 ns at ss_cold against
-  12 ns.
+  channel's walk, which includes this delay, is 10.09 ns at ss_cold against
+  12 ns (`.ci/run` of commit 286f098, discriminator extracted, other blocks
+  schematic).
 * At corners that cross the locked ones (`make crossed`, discriminator
   extracted) the comparator's window is 5.2 mV at fs_hot and 23.0 mV at
   sf_cold, and its delay difference 3.40 to 6.41 ns at the eight
